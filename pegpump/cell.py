@@ -1,0 +1,78 @@
+"""Cell base class"""
+
+import dataclasses
+
+from . import units
+from .tech import kit as load_kit
+
+
+class Cell:
+    """Common writers of every pegpump cell.
+
+    A cell is a frozen dataclass with a `name` and a `kit` field. Its lengths carry units and are checked
+    on construction; `self.um` holds them as plain numbers in um.
+    """
+
+    def __post_init__(self):
+        tech = load_kit(self.kit)
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise ValueError(f"name: {self.name!r} is not a cell name")
+        object.__setattr__(self, "tech", tech)
+        object.__setattr__(self, "um", units.fields(self, tech.GRID))
+        self.check()
+
+    def check(self):
+        """Check the sizes against the kit's ranges."""
+
+    def device_range(self, device, length_field=None, width_field=None):
+        """Check a length and a width field against the kit's range for a device."""
+        entry = self.tech.DEVICES[device]
+        if length_field:
+            units.check_range(length_field, self.um[length_field], entry.length_min, entry.length_max, device)
+        if width_field:
+            units.check_range(width_field, self.um[width_field], entry.width_min, entry.width_max, device)
+
+    @property
+    def ports(self):
+        """Port names in the subcircuit's order."""
+        raise NotImplementedError
+
+    def children(self):
+        """The cells that this one instantiates."""
+        return []
+
+    def subckt(self):
+        """This cell's own .subckt, without its children's."""
+        raise NotImplementedError
+
+    def spice(self):
+        """The .subckt of this cell after those of every cell below it, each once."""
+        blocks, seen = [], set()
+
+        # walk the hierarchy, children first
+        def visit(cell):
+            for child in cell.children():
+                visit(child)
+            if cell.name not in seen:
+                seen.add(cell.name)
+                blocks.append(cell.subckt())
+
+        visit(self)
+        return "\n".join(blocks)
+
+    def layout(self, library):
+        """The klayout.db cell of this object in `library`, drawn once."""
+        if library.has_cell(self.name):
+            return library.cell(self.name)
+        cell = library.create_cell(self.name)
+        self.draw(cell, library)
+        return cell
+
+    def draw(self, cell, library):
+        """Draw the cell's shapes and instances."""
+        raise NotImplementedError
+
+
+def frozen(cls):
+    """A frozen dataclass that keeps the base class's checks."""
+    return dataclasses.dataclass(frozen=True)(cls)

@@ -1,0 +1,159 @@
+"""SKY130 kit facts"""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+NAME = "sky130"
+
+# Manufacturing grid, um
+GRID = 0.005
+
+# GDS layer and purpose of each drawing layer
+LAYERS = {
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "li": (67, 20),
+    "li_pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_pin": (71, 16),
+    "capm": (89, 44),
+    "nwell": (64, 20),
+    "dnwell": (64, 18),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "hvntm": (125, 20),
+    "hvi": (75, 20),
+    "lvid": (81, 60),
+}
+
+
+@dataclass(frozen=True)
+class Cut:
+    """A contact or via layer and the metals it joins."""
+
+    layer: str
+    below: str
+    above: str
+    size: float
+    spacing: float
+    # enclosure by the layer below and above, on all sides
+    below_enclosure: float
+    above_enclosure: float
+    # larger enclosure on two opposite sides, where the rule has one
+    below_end: float
+    above_end: float
+
+
+# Contacts and vias, from the kit's DRC rules (licon, li, ct, via, via2, via3, m1 to m4)
+CUTS = {
+    "licon_diff": Cut("licon", "diff", "li", 0.17, 0.17, 0.06, 0.0, 0.06, 0.08),
+    "licon_tap": Cut("licon", "tap", "li", 0.17, 0.17, 0.06, 0.0, 0.12, 0.08),
+    "licon_poly": Cut("licon", "poly", "li", 0.17, 0.17, 0.05, 0.0, 0.08, 0.08),
+    "mcon": Cut("mcon", "li", "met1", 0.17, 0.19, 0.0, 0.03, 0.0, 0.06),
+    "via1": Cut("via1", "met1", "met2", 0.15, 0.17, 0.055, 0.055, 0.085, 0.085),
+    "via2": Cut("via2", "met2", "met3", 0.2, 0.2, 0.04, 0.065, 0.085, 0.065),
+    "via3": Cut("via3", "met3", "met4", 0.2, 0.2, 0.06, 0.065, 0.09, 0.065),
+}
+
+# Minimum width and spacing of each routing layer, um
+WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "poly": 0.15, "tap": 0.15, "diff": 0.15}
+SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "poly": 0.21, "difftap": 0.27}
+
+# Thick-oxide native nFET rules, as drawn by the kit's own device generator
+NATIVE = {
+    # diffusion beside the outer gates and between gates
+    "source_drain": 0.29,
+    # diffusion to tap inside the high-voltage marker
+    "diff_to_tap": 0.38,
+    # poly past the diffusion at the end without a contact
+    "poly_endcap": 0.13,
+    # poly contact, its spacing to diffusion and the poly pad past it
+    "gate_contact_to_diff": 0.19,
+    "gate_pad_end": 0.08,
+    # poly to tap
+    "poly_to_tap": 0.38,
+    # licon on source or drain to gate
+    "contact_to_gate": 0.06,
+    # NPC around a poly contact
+    "npc_enclosure": 0.1,
+    # implant and marker enclosures of diffusion or gate
+    "nsdm_enclosure": 0.125,
+    "psdm_enclosure": 0.125,
+    "lvtn_enclosure": 0.18,
+    "hvntm_enclosure": 0.185,
+    "hvi_enclosure": 0.185,
+    "lvid_enclosure": 0.185,
+}
+
+# Width of a tap ring's diffusion
+TAP_WIDTH = 0.29
+
+# MIM capacitor rules capm.1 to capm.5 and capm.2b, capm.11
+CAPM = {
+    "width": 1.0,
+    "spacing": 0.84,
+    "met3_enclosure": 0.14,
+    "via3_enclosure": 0.14,
+    "via3_spacing": 0.14,
+    "plate_spacing": 1.2,
+    "met3_spacing": 0.5,
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    """A kit device and the model's range of its sizes."""
+
+    model: str
+    length_min: float
+    length_max: float
+    width_min: float
+    width_max: float
+
+
+# Model bins of models_fet.spice and the cap_mim_m3_1 generator limits, um; a FET's width is per finger
+DEVICES = {
+    "nfet_05v0_nvt": Device("sky130_fd_pr__nfet_05v0_nvt", 0.9, 25.25, 0.42, 101.0),
+    "nfet_03v3_nvt": Device("sky130_fd_pr__nfet_03v3_nvt", 0.5, 0.908, 0.42, 101.0),
+    "cap_mim_m3_1": Device("sky130_fd_pr__cap_mim_m3_1", 2.0, 30.0, 2.0, 30.0),
+}
+
+
+@dataclass(frozen=True)
+class Mim:
+    """Area capacitance and edge term of cap_mim_m3_1 at one corner."""
+
+    # fF/um2 and um, from parameters_cap_nom.spice and parameters_cap_low.spice
+    area: float
+    edge: float
+
+
+MIM = {"tt": Mim(2.0, 0.15), "low": Mim(1.78, 0.055)}
+
+
+def root():
+    """The kit's folder under PDK_ROOT."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise ValueError("PDK_ROOT is not set, so the sky130A kit can't be found")
+    return Path(pdk_root) / "sky130A"
+
+
+def model_library():
+    """The combined ngspice model library."""
+    return root() / "libs.tech" / "combined" / "sky130.lib.spice"
