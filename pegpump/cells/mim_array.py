@@ -41,6 +41,8 @@ class MimArray(Cell):
 
     def capacitance(self, corner="tt"):
         """The array's modelled capacitance at a corner of the kit's MIM model, tt or low."""
+        if corner not in self.tech.MIM:
+            raise ValueError(f"corner: no MIM model corner {corner!r}; choose one of {', '.join(self.tech.MIM)}")
         model = self.tech.MIM[corner]
         unit = model.area * (self.um["unit_width"] + model.edge) * (self.um["unit_length"] + model.edge)
         return (self.units * unit * fF).to(pF)

@@ -1,0 +1,27 @@
+# pegpump views, sign-off and tests
+
+PYTHON ?= python3
+CONFIG = signoff/booster.toml
+
+.PHONY: all views signoff test unit check-guard
+
+all: signoff
+
+# build every cell's views from source
+views:
+	$(PYTHON) -m pegpump build
+
+# sign off the built views, then print what is still open
+signoff: views
+	signoff run $(CONFIG); status=$$?; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# run the unit tests
+unit:
+	$(PYTHON) -m pytest -v -s
+
+# what CI runs
+test: unit signoff
+
+# check the pump's guard ring on the built GDS
+check-guard:
+	$(PYTHON) -m pegpump.guard build/gds/dickson_pump.gds dickson_pump

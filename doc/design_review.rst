@@ -1,0 +1,165 @@
+Design review table
+===================
+
+This table tracks the findings 0 to 10 of the design review of the booster
+plan. For each finding you can see how the design fails without the fix,
+how serious the failure is, what the plan changed, and which test or run
+must show that the fix works. The design and its numbers are set out in the
+booster architecture. Every number in the table is the plan's, taken from
+the design review of the booster plan or the booster architecture. None of
+them comes from a run of this project.
+
+What exists now
+---------------
+
+This part of the work builds the pump's own cells. The native diode is drawn
+as ``nfet_05v0_nvt`` and as ``nfet_03v3_nvt``, each with eight fingers of
+25 um, at 0.9 um and 0.5 um of length. Every transistor in the SPICE views
+carries ad, as, pd and ps taken from the drawn geometry. The MIM array has
+eight units of 24.85 um, 10 pF at tt. The tap ring and the eight-stage
+Dickson pump with its guard ring complete the part.
+
+The checks that run on these cells are the kit's DRC in KLayout and Magic,
+LVS in netgen, parasitic extraction and the guard ring layout check
+(``make check-guard``). Nothing has been simulated yet. No bench, hand
+model, oscillator or buffer exists, so no row below is closed by a result.
+
+Parts of the work
+-----------------
+
+Most tests in the table belong to a later part of the work. The table names
+that part, and the part's own test replaces the note once it is built and
+passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - Contents
+   * - hand models
+     - the pv_cell and Dickson models and the rival-pump study
+   * - primitives
+     - the inverter, the dnw ring, the body-bias resistor, the LEF views
+       and the body-bias leakage run
+   * - the booster
+     - the oscillator, the non-overlap generator, the clock buffers, the
+       booster layout and the timed start-up
+   * - benches
+     - the steady, start-up, oscillator-start and Monte Carlo benches and
+       the planted faults native_to_lvt and mis_size
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 28 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 0 The 3.3 V native device does not rectify
+     - A pump of ``nfet_03v3_nvt`` diodes conducts almost as well backwards
+       as forwards, so its output stays near VIN at every corner the plan ran.
+     - high
+     - The pump uses ``nfet_05v0_nvt`` diodes. The ``nfet_03v3_nvt`` diode
+       is built as a primitive for the rival pump.
+     - The rival-pump study belongs to the hand models and is not built
+       yet.
+   * - 1 The buffers cannot follow the bare ring
+     - Buffer stages turn back before they reach the rails, so the clock
+       swing at the pump collapses.
+     - high
+     - The ring is loaded or sized to run slower than the buffers can
+       follow, and the buffers get forward body bias. The plan's limit is a
+       clock swing of at least 95% of VIN at the stage capacitors.
+     - The steady bench prints the clock swing at all nine corners on the
+       extracted booster. It belongs to the benches and is not built yet.
+   * - 2 Droop and junction capacitance use up the typical margin
+     - Droop of the final buffer stage and diode junction capacitance on the
+       pump nodes together pull VOUT at tt below its limit.
+     - high
+     - The final stage is sized for at most 2 mV of droop with forward bias
+       rather than width. Every SPICE view carries junction areas, and the
+       hand model includes droop and node capacitance.
+     - The junction-area part is in place now. Every SPICE view of this
+       part carries ad, as, pd and ps from the drawn geometry. The droop
+       part waits for the booster, which is not built yet, and its extracted
+       tt steady run prints the droop and VOUT.
+   * - 3 The ss corner at 27 C misses
+     - The unbiased ring at ss and 27 C is too slow for VOUT and for
+       start-up, and the plan's first runs skipped that corner.
+     - high
+     - Forward body bias of the ring, the non-overlap generator and the
+       buffers is the baseline, and the plan's runs cover all nine locked
+       corners.
+     - The steady and start-up benches at ss belong to the benches and are
+       not built yet.
+   * - 4 The settling rule reads high
+     - A run preset above its final value stops on a slow drift, so a design
+       that settles below the limit reads as a pass.
+     - high
+     - Every pump node is preset, three equal windows are averaged and
+       extrapolated, and the run ends when the extrapolated value moves less
+       than 1 mV.
+     - At tt, runs preset 50 mV above and 50 mV below must agree within
+       2 mV, and a known exponential that settles below the limit must read
+       below it. Both belong to the benches and are not built yet.
+   * - 5 Planted faults need a passing target
+     - A fault aimed at a row that already fails on the clean design can
+       never count as caught.
+     - high
+     - The locked specification adds the rows vout_2meg_tt and
+       startup_1v_tt, and both faults target vout_2meg_tt.
+     - ``signoff run`` on the clean tree must report native_to_lvt and
+       mis_size caught while the cold rows are still pending. The faults
+       belong to the benches and are not built yet.
+   * - 6 The cross-check lacks a second load and an independent clock
+     - With one load the fit has a single point, and a model that takes its
+       clock from the bench follows a halved clock unnoticed.
+     - medium
+     - A measurement row gives VOUT at 500 kOhm at tt. The model predicts
+       the clock from a hand model of the ring and holds the bench's
+       ``f_clk_hz`` to it within a factor of 1.5.
+     - The cross-check tests show that a missing load fails and a halved
+       clock is flagged. They need the Dickson model of the hand models and
+       the 500 kOhm row of the benches, and neither is built yet.
+   * - 7 One diode drop hides a lost stage
+     - The diode drop changes along the chain, so a single drop for all
+       stages errs by more than a lost stage moves the output.
+     - medium
+     - The Dickson model takes each diode's drop at its own cathode voltage
+       from the diode's characterisation.
+     - A cross-check test with one stage removed must be flagged. It needs
+       the Dickson model of the hand models, which is not built yet.
+   * - 8 Fast corners overrun the CI time
+     - Full-length extracted transients at the fast, hot corners take far
+       longer than CI allows.
+     - high
+     - Start-up runs end 20 cycles after VOUT passes 1.0 V, steady runs
+       start near their final value, and each fault names one row at tt.
+     - The first extracted start-up at ff and 80 C is timed, and CI must end
+       within 60 minutes on two cores. The timed start-up belongs to the
+       booster and is not built yet.
+   * - 9 Width for the final stage costs the supply
+     - Buffers sized by width draw nearly all of the photovoltaic cell's current at ff
+       and 80 C, which the benches' ideal source hides.
+     - medium
+     - The current comes from forward bias, which the resistor feed weakens
+       when hot, not from width.
+     - The steady bench prints the supply current, and the datasheet shows
+       it at ff and 80 C. The bench belongs to the benches and is not built
+       yet.
+   * - 10 Body-bias leakage needs junction areas
+     - With the kit's zero default junction areas, the biased p-well's
+       leakage is missing from the runs.
+     - medium
+     - The p-well is fed through a ``res_xhigh_po`` resistor so that the bias
+       limits itself when hot, and deep n-well sits at VIN. Junction areas
+       are in every generated SPICE view.
+     - The leakage run of the biased booster at ff and 80 C with VIN at
+       0.5 V belongs to the primitives. The p-well current printed by the
+       steady bench belongs to the benches. Neither is built yet.

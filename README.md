@@ -1,0 +1,50 @@
+# pegpump
+
+pegpump is a Python library of SKY130 layout primitives and the low-voltage booster built from them. The booster lets a sensor node wake from a miniature photovoltaic cell that gives well under 0.5 V, with no battery. Each cell is one Python object, and its generator writes the cell's SPICE and GDS views from that object with `klayout.db`, so the views can't drift apart.
+
+## Cells
+
+| Cell | Contents | Ports |
+|---|---|---|
+| `native_diode_05v0` | diode-connected `nfet_05v0_nvt`, eight fingers of 25 um at 0.9 um, in its own p+ tap ring | ANODE, CATHODE, VSS |
+| `native_diode_03v3` | the same with `nfet_03v3_nvt` at 0.5 um, for the rival pump | ANODE, CATHODE, VSS |
+| `mim_array` | eight unit `cap_mim_m3_1` of 24.85 um on one met3 bottom plate, top plates joined on met4 | TOP, BOTTOM |
+| `tap_ring` | a closed p+ tap ring with contacts, local interconnect and met1 | VSS |
+| `dickson_pump` | nine `native_diode_05v0` and eight `mim_array` stages of 10 pF, inside a closed guard ring | IN, CLK1, CLK2, OUT, VSS |
+
+Every port is labelled on metal in the cell's top level. The diode's SPICE view carries each finger's junction areas and perimeters (ad, as, pd, ps) from the drawn geometry. The MIM array reports its modelled capacitance with `capacitance("tt")` and `capacitance("low")`.
+
+## Using the library
+
+A cell's lengths carry units, and a bare number, a wrong dimension, a value off the 5 nm grid or a size outside the kit's range for that device raises a `ValueError` that names the field.
+
+```python
+import klayout.db as db
+from pegpump.cells import NativeDiode
+from pegpump.units import um
+
+diode = NativeDiode(name="my_diode", width=20 * um, length=0.9 * um, fingers=4)
+print(diode.spice())
+library = db.Layout()
+diode.layout(library)
+library.write("my_diode.gds")
+```
+
+The kit's facts, its layers, rules, device ranges and model file, live in `pegpump/tech/sky130.py`.
+
+## Building and signing off
+
+You need the `signoff` command on your PATH. It is the project's sign-off, and only a run whose last line is `SIGNOFF PASS` is signed off. While parts of the plan are still being built, a run ends in `SIGNOFF OPEN`, and `signoff/pending` lists what is open.
+
+Install the package with `pip install -e ".[test]"`, then use these two commands.
+
+| Command | Does |
+|---|---|
+| `make` | builds every cell's views into `build/` and runs `signoff run signoff/booster.toml`, then prints `signoff/pending` |
+| `make test` | runs the unit tests, then does all that `make` does; this is what CI runs |
+
+`make views` builds the views alone (`python -m pegpump build`), and `make check-guard` checks the pump's guard ring on the built GDS. The generated SPICE views are committed under `views/spice/`, and sign-off fails when they differ from the ones just built, so copy `build/spice/*.spice` there after a change to a generator.
+
+## Documents
+
+`doc/design_review.rst` tracks each finding of the design review of the booster plan and the test or run that covers it.
