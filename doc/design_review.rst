@@ -163,3 +163,49 @@ Findings
      - The leakage run of the biased booster at ff and 80 C with VIN at
        0.5 V belongs to the primitives. The p-well current printed by the
        steady bench belongs to the benches. Neither is built yet.
+
+Cases from the second review of the plan
+----------------------------------------
+
+A second review read the plan and the specification and simulated
+nothing. Each of its four cases holds for the plan as written, and each
+concerns a part that is not built yet. The rule that each case adds is
+written into that part's row of the pending list, so you find it where the
+part will be built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 28 20
+
+   * - Case
+     - Failing case
+     - Rule added
+     - Where it waits
+   * - Supply current without a limit
+     - The benches feed VIN from a stiff source, so a booster that runs
+       fast when hot draws more than the photovoltaic cell gives at 0.30 V
+       and still passes every row.
+     - A project check fails when the steady bench's supply current passes
+       100 uA at VIN 0.30 V at any corner.
+     - the steady bench, in the benches
+   * - No skewed process corner
+     - Slow nFETs with fast pFETs stretch the buffers' falling edges far
+       more than the ring's period, so the clock swing can fall short while
+       all nine corners pass.
+     - The kit's sf and fs corners at -20, 27 and 80 C join the project's
+       steady and start-up runs under the same limits.
+     - the corner-crossing study, in the benches
+   * - Buffer ratio of four at ss and 27 C
+     - By the plan's own delay figures, a buffer stage that drives four
+       times its gate cannot reach the rail within the biased ring's
+       half period at ss and 27 C.
+     - Each buffer stage is about twice the last, with stages added to keep
+       the final size and polarity.
+     - the clock buffer, in the booster
+   * - No stated maximum of VOUT
+     - Every VOUT row has only a minimum, so a load on the rail sees far
+       more than 1 V at VIN 0.50 V without any row failing.
+     - Unloaded VOUT at VIN 0.50 V is measured over the corners, and the
+       datasheet's port table states it as the voltage that every load must
+       withstand.
+     - the datasheet, after the benches
