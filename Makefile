@@ -11,9 +11,9 @@ all: signoff
 views:
 	$(PYTHON) -m pegpump build
 
-# sign off the built views, then print what is still open
+# sign off the built views
 signoff: views
-	signoff run $(CONFIG); status=$$?; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+	signoff run $(CONFIG)
 
 # run the unit tests
 unit:
