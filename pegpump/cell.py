@@ -1,7 +1,5 @@
 """Cell base class"""
 
-import dataclasses
-
 from . import units
 from .tech import kit as load_kit
 
@@ -72,7 +70,3 @@ class Cell:
         """Draw the cell's shapes and instances."""
         raise NotImplementedError
 
-
-def frozen(cls):
-    """A frozen dataclass that keeps the base class's checks."""
-    return dataclasses.dataclass(frozen=True)(cls)

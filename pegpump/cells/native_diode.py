@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ..cell import Cell
 from ..draw import Canvas
-from ..units import count, length
+from ..units import count, length, um
 from .tap_ring import TapRing
 
 # Native devices that the cell can draw
@@ -86,15 +86,11 @@ class NativeDiode(Cell):
         below = -self.cathode_bus()[1] + BUS_TO_RING
         ring = TapRing(
             name=f"{self.name}_ring",
-            inner_width=(self.diffusion_width + 2 * side) * self._unit,
-            inner_height=(self.um["width"] + above + below) * self._unit,
+            inner_width=(self.diffusion_width + 2 * side) * um,
+            inner_height=(self.um["width"] + above + below) * um,
             kit=self.kit,
         )
         return ring, (-side, -below)
-
-    @property
-    def _unit(self):
-        return self.width.units
 
     def outline(self):
         """The cell's outer edges, um, in the diffusion's coordinates."""
