@@ -91,6 +91,14 @@ def test_per_device_rings_fail(tmp_path):
     assert not ok and "1 outside" in message
 
 
+def test_nested_rings_in_both_orders(tmp_path):
+    outer, inner = ring(0, 0, 10, 6), ring(1, 1, 3, 5)
+    for order, boxes in (("outer first", outer + inner), ("inner first", inner + outer)):
+        ok, message = check(write(tmp_path / "nested.gds", boxes + DEVICES), "top")
+        print(f"nested rings, {order}:", message)
+        assert ok and "3 devices" in message
+
+
 def test_unreadable_files_fail(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(os.urandom(512))
@@ -116,7 +124,11 @@ def test_pump(tmp_path):
     _, gds = builder.build(catalogue.PUMP, tmp_path)
     ok, message = check(gds, "dickson_pump")
     print("pump:", message)
-    assert ok
+
+    # count the devices by hand: every diode's fingers and every stage's units
+    pump = catalogue.PUMP
+    expected = (pump.stages + 1) * pump.diode.fingers + pump.stages * pump.capacitor.units
+    assert ok and f"all {expected} devices" in message
 
     # remove the outer ring and check again
     layout = db.Layout()
