@@ -9,7 +9,7 @@ all: signoff
 
 # build every cell's views from source
 views:
-	$(PYTHON) -m pegpump build
+	$(PYTHON) -m pegpump --out build
 
 # sign off the built views
 signoff: views

@@ -32,7 +32,7 @@ def build(cell, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Build every pegpump cell's views from source.")
-    parser.add_argument("out", nargs="?", default="build", help="folder for spice/ and gds/")
+    parser.add_argument("--out", default="build", help="folder for spice/ and gds/ (default build)")
     parser.add_argument("--cell", action="append", help="build only this cell (repeatable)")
     arguments = parser.parse_args(argv)
 

@@ -67,13 +67,16 @@ class Canvas:
         return across * up
 
     def stack(self, lowest, highest, left, bottom, right, top):
-        """Metal and vias from one metal up to another over a box."""
-        order = ["met1", "met2", "met3", "met4"]
-        via = {"met1": "via1", "met2": "via2", "met3": "via3"}
-        for metal in order[order.index(lowest):order.index(highest) + 1]:
+        """Metal and vias from one metal up to another over a box, climbing the kit's vias."""
+        climb = {cut.below: name for name, cut in self.tech.CUTS.items() if cut.below.startswith("met")}
+        metal = lowest
+        self.box(metal, left, bottom, right, top)
+        while metal != highest:
+            if metal not in climb:
+                raise ValueError(f"no via leads from {lowest} up to {highest}")
+            self.cuts(climb[metal], left, bottom, right, top)
+            metal = self.tech.CUTS[climb[metal]].above
             self.box(metal, left, bottom, right, top)
-            if metal != highest:
-                self.cuts(via[metal], left, bottom, right, top)
 
     def label(self, metal, text, left, bottom, right, top):
         """A port: a pin shape and its text on a metal's pin purpose, over drawn metal."""

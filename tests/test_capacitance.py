@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from pegpump import builder, catalogue
+from pegpump import catalogue
 from pegpump.tech import sky130
 from pegpump.units import fF, um
 
@@ -32,8 +32,8 @@ def test_unknown_corner():
         catalogue.PUMP.stage_capacitance("nocorner")
 
 
-def test_stage_spice_units(tmp_path):
-    spice, _ = builder.build(STAGE, tmp_path)
+def test_stage_spice_units(views):
+    spice, _ = views[STAGE.name]
     lines = spice.read_text().splitlines()
 
     # take the body of the stage's own .subckt
@@ -53,8 +53,8 @@ def test_stage_spice_units(tmp_path):
 
 
 @pytest.mark.parametrize("cell", catalogue.CELLS, ids=lambda cell: cell.name)
-def test_no_multiplier(cell, tmp_path):
-    spice, _ = builder.build(cell, tmp_path)
+def test_no_multiplier(cell, views):
+    spice, _ = views[cell.name]
     text = spice.read_text()
     assert ".subckt" in text
     print(f"{cell.name}: no m= in {spice.name}")

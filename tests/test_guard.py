@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-from pegpump import builder, catalogue
+from pegpump import catalogue
 from pegpump.guard import check
 from pegpump.tech.sky130 import LAYERS
 
@@ -120,8 +120,8 @@ def test_no_devices_fails(tmp_path):
     assert not ok and "no gates" in message
 
 
-def test_pump(tmp_path):
-    _, gds = builder.build(catalogue.PUMP, tmp_path)
+def test_pump(views, tmp_path):
+    _, gds = views[catalogue.PUMP.name]
     ok, message = check(gds, "dickson_pump")
     print("pump:", message)
 

@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from pegpump import builder, catalogue
+from pegpump import catalogue
 from pegpump.tech import sky130
 
 # Pin layers of the metals and the drawing layer under each
@@ -35,8 +35,8 @@ def labels(gds, name):
 
 
 @pytest.mark.parametrize("cell", catalogue.CELLS, ids=lambda cell: cell.name)
-def test_pin_texts_match_subckt(cell, tmp_path):
-    spice, gds = builder.build(cell, tmp_path)
+def test_pin_texts_match_subckt(cell, views):
+    spice, gds = views[cell.name]
     ports = subckt_ports(spice, cell.name)
     _, _, found = labels(gds, cell.name)
     texts = {text for text, _, _ in found}
@@ -46,8 +46,8 @@ def test_pin_texts_match_subckt(cell, tmp_path):
 
 
 @pytest.mark.parametrize("cell", catalogue.CELLS, ids=lambda cell: cell.name)
-def test_pin_texts_on_drawn_metal(cell, tmp_path):
-    _, gds = builder.build(cell, tmp_path)
+def test_pin_texts_on_drawn_metal(cell, views):
+    _, gds = views[cell.name]
     library, top, found = labels(gds, cell.name)
     assert found, f"{cell.name} has no pin texts"
 

@@ -25,8 +25,8 @@ class TapRing(Cell):
 
     def check(self):
         for field in ("inner_width", "inner_height"):
-            if self.um[field] < self.tech.CAPM["width"]:
-                raise ValueError(f"{field}: {self.um[field]:g} um leaves no room inside the ring")
+            if self.um[field] < self.tech.SPACING["difftap"]:
+                raise ValueError(f"{field}: {self.um[field]:g} um is under the tap spacing across the ring")
 
     @property
     def ring(self):

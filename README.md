@@ -43,7 +43,7 @@ Install the package with `pip install -e ".[test]"`, then use these two commands
 | `make` | builds every cell's views into `build/` and runs `signoff run signoff/booster.toml` |
 | `make test` | runs the unit tests, then does all that `make` does |
 
-CI runs `make test` and then prints `signoff/pending`, and it fails on SIGNOFF FAIL. `make views` builds the views alone (`python -m pegpump build`), and `make check-guard` checks the pump's guard ring on the built GDS. The generated SPICE views are committed under `views/spice/`, and sign-off fails when they differ from the ones just built, so copy `build/spice/*.spice` there after a change to a generator.
+CI runs `make test` and then prints `signoff/pending`, and it fails on SIGNOFF FAIL. `make views` builds the views alone (`python -m pegpump --out build`), and `make check-guard` checks the pump's guard ring on the built GDS. The generated SPICE views are committed under `views/spice/`, and sign-off fails when they differ from the ones just built, so copy `build/spice/*.spice` there after a change to a generator.
 
 ## Documents
 
