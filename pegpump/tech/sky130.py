@@ -1,6 +1,7 @@
 """SKY130 kit facts"""
 
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -157,3 +158,36 @@ def root():
 def model_library():
     """The combined ngspice model library."""
     return root() / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def models(process, passives="typ"):
+    """The model cards of a process corner, with the passives of another corner swapped in.
+
+    The kit pairs its low and high passives with typical transistors only, so a corner such as ss with
+    low passives takes the ss section with the passive parameter files replaced.
+    """
+    library = model_library()
+    if passives not in ("typ", "low", "high"):
+        raise ValueError(f"passives: {passives!r} is not typ, low or high")
+    text = "\n".join(_section(library, process))
+    if passives != "typ":
+        if "parameters_cap_nom" not in text:
+            raise ValueError(f"process: section {process} of {library.name} names no passive corner to replace")
+        text = text.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
+        text = text.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
+    return text.split("\n")
+
+
+def _section(library, name):
+    """The cards of one section of a model library, with whole include paths."""
+    found = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if not found:
+        raise ValueError(f"process: no section {name!r} in {library}")
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(library.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {library.parent / words[1]}"
+        elif line.startswith("."):
+            yield line

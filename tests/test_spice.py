@@ -1,0 +1,58 @@
+"""ngspice runner tests"""
+
+import pytest
+
+from pegpump import corners, spice
+
+TYPICAL = corners.named("tt")
+
+
+def deck(path, control):
+    """A deck of one resistor whose control section is `control`."""
+    path.write_text(f"* runner test\n.include setup.spice\nr1 a 0 1k\nv1 a 0 {{volts}}\n.control\nop\n{control}\n.endc\n.end\n")
+    return path
+
+
+def test_figure_and_parameter(tmp_path):
+    print("a parameter reaches the deck and its figure comes back")
+    path = deck(tmp_path / "good.sp", 'let amps = -i(v1)\necho "amps = $&amps"')
+    result = spice.run(path, tmp_path / "run", TYPICAL, {"volts": 2}, expect=["amps"])
+    assert result.figures["amps"] == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_measure_window_is_read():
+    print("a measure's window after its value is read")
+    found = spice.figures("vout_v              =  1.101684e+00 from=  1.600000e-04 to=  2.000000e-04\nStack = 0 bytes.\n")
+    assert found == {"vout_v": pytest.approx(1.101684)}
+
+
+@pytest.mark.parametrize(
+    "control, reason",
+    [
+        ('echo "amps = abc"', "not a number"),
+        ('echo "volts = 1"', "printed no amps"),
+        ("nosuchcommand", "failed"),
+    ],
+    ids=["garbled", "missing", "error"],
+)
+def test_bad_run_fails(tmp_path, control, reason):
+    print(f"a run that ends with {control!r} fails")
+    path = deck(tmp_path / "bad.sp", control)
+    with pytest.raises(spice.SimulationError, match=reason):
+        spice.run(path, tmp_path / "run", TYPICAL, {"volts": 1}, expect=["amps"])
+
+
+def test_missing_deck_and_file(tmp_path):
+    print("a missing deck and a missing file each fail")
+    with pytest.raises(spice.SimulationError, match="no deck"):
+        spice.run(tmp_path / "none.sp", tmp_path / "run", TYPICAL)
+    path = deck(tmp_path / "good.sp", "")
+    with pytest.raises(spice.SimulationError, match="no file"):
+        spice.run(path, tmp_path / "run", TYPICAL, files={"dut.spice": tmp_path / "none.spice"})
+
+
+def test_unknown_process(tmp_path):
+    print("a process that the kit lacks fails")
+    path = deck(tmp_path / "good.sp", "")
+    with pytest.raises(ValueError, match="nokit"):
+        spice.run(path, tmp_path / "run", corners.Corner("nokit", "nokit", 27, 0.3))
