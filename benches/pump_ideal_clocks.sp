@@ -13,7 +13,9 @@ xdut in clock1 clock2 out 0 dut
 cout out 0 {ccp}
 rload out 0 {rload}
 
-* run to {stop}, then average the last two windows of {window} each
+* run to {stop} with Gear integration, which keeps its time step through the clock edges of a long
+* run where the trapezoidal rule can stall, then average the last two windows of {window} each
+.option method=gear
 .tran {step} {stop} uic
 .meas tran vout_v avg v(out) from={stop - window} to={stop}
 .meas tran earlier_v avg v(out) from={stop - 2 * window} to={stop - window}

@@ -110,8 +110,21 @@ def run(deck, folder, corner, parameters=None, files=(), expect=()):
     return Result(folder, found)
 
 
-def run_all(jobs, workers=None):
-    """Run keyword sets of `run` side by side, one ngspice a worker; results in the jobs' order."""
+def run_all(jobs, workers=None, keep_going=False):
+    """Run keyword sets of `run` side by side, one ngspice a worker; results in the jobs' order.
+
+    With `keep_going` a failed run gives its SimulationError in its place instead of stopping the rest.
+    """
     workers = workers or os.cpu_count() or 1
+
+    # run one job, keeping its failure when asked
+    def one(job):
+        try:
+            return run(**job)
+        except SimulationError as error:
+            if not keep_going:
+                raise
+            return error
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: run(**job), jobs))
+        return list(pool.map(one, jobs))

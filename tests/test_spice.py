@@ -56,3 +56,17 @@ def test_unknown_process(tmp_path):
     path = deck(tmp_path / "good.sp", "")
     with pytest.raises(ValueError, match="nokit"):
         spice.run(path, tmp_path / "run", corners.Corner("nokit", "nokit", 27, 0.3))
+
+
+def test_keep_going(tmp_path):
+    print("a failed run stops run_all, or stands in its place with keep_going")
+    good, bad = deck(tmp_path / "good.sp", 'let amps = -i(v1)\necho "amps = $&amps"'), deck(tmp_path / "bad.sp", "nosuchcommand")
+    jobs = [
+        dict(deck=good, folder=tmp_path / "good", corner=TYPICAL, parameters={"volts": 1}, expect=["amps"]),
+        dict(deck=bad, folder=tmp_path / "bad", corner=TYPICAL, parameters={"volts": 1}),
+    ]
+    with pytest.raises(spice.SimulationError):
+        spice.run_all(jobs, workers=2)
+    results = spice.run_all(jobs, workers=2, keep_going=True)
+    assert results[0].figures["amps"] == pytest.approx(1e-3)
+    assert isinstance(results[1], spice.SimulationError)

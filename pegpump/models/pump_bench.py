@@ -93,8 +93,19 @@ def outcome(result):
     return {"vout": vout, "iin": -result.figures["iin_a"]}
 
 
-def simulate(runs, out, workers=None):
-    """Run each of {name: Run} in its own folder under `out`; {name: outcome}."""
+def simulate(runs, out, workers=None, keep_going=False):
+    """Run each of {name: Run} in its own folder under `out`; {name: outcome}.
+
+    With `keep_going` a run that fails or does not settle gives its SimulationError as its outcome.
+    """
     names = list(runs)
-    results = spice.run_all([runs[name].job(Path(out) / name) for name in names], workers)
-    return {name: outcome(result) for name, result in zip(names, results)}
+    results = spice.run_all([runs[name].job(Path(out) / name) for name in names], workers, keep_going)
+    outcomes = {}
+    for name, result in zip(names, results):
+        try:
+            outcomes[name] = result if isinstance(result, spice.SimulationError) else outcome(result)
+        except spice.SimulationError as error:
+            if not keep_going:
+                raise
+            outcomes[name] = error
+    return outcomes
