@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG = signoff/booster.toml
 
-.PHONY: all views signoff test unit check-guard
+.PHONY: all views models signoff test unit check-guard study
 
 all: signoff
 
@@ -11,8 +11,13 @@ all: signoff
 views:
 	$(PYTHON) -m pegpump --out build
 
+# fit the photovoltaic cell and characterise the native diodes at every corner
+models: views
+	$(PYTHON) -m pegpump.models.pv_cell --out build
+	$(PYTHON) -m pegpump.models.diode_table --spice build/spice --out build/characterisation
+
 # sign off the built views
-signoff: views
+signoff: views models
 	signoff run $(CONFIG)
 
 # run the unit tests
@@ -25,3 +30,7 @@ test: unit signoff
 # check the pump's guard ring on the built GDS
 check-guard:
 	$(PYTHON) -m pegpump.guard build/gds/dickson_pump.gds dickson_pump
+
+# simulate the rival pump against the signed-off one with ideal clocks, outside CI
+study:
+	$(PYTHON) -m pegpump.models.rival_pumps --tables views/characterisation --out build/study/rival_pumps

@@ -5,9 +5,10 @@ This table tracks the findings 0 to 10 of the design review of the booster
 plan. For each finding you can see how the design fails without the fix,
 how serious the failure is, what the plan changed, and which test or run
 must show that the fix works. The design and its numbers are set out in the
-booster architecture. Every number in the table is the plan's, taken from
-the design review of the booster plan or the booster architecture. None of
-them comes from a run of this project.
+booster architecture. Every number in the findings table is the plan's,
+taken from the design review of the booster plan or the booster
+architecture. The figures that runs of this project have made are in the
+hand models guide and the rival-pump study, each with the run that made it.
 
 What exists now
 ---------------
@@ -21,8 +22,14 @@ Dickson pump with its guard ring complete the part.
 
 The checks that run on these cells are the kit's DRC in KLayout and Magic,
 LVS in netgen, parasitic extraction and the guard ring layout check
-(``make check-guard``). Nothing has been simulated yet. No bench, hand
-model, oscillator or buffer exists, so no row below is closed by a result.
+(``make check-guard``).
+
+The hand models exist too. The photovoltaic cell is fitted to the published
+one, the native diodes are characterised at the nine locked corners, and
+the Dickson model predicts the pump from the diode table. Each is held to a
+second simulation. The rival-pump study has run both pumps with ideal
+clocks at the nine corners. No bench of the booster, oscillator or buffer
+exists, so no row below is closed by a result on the booster.
 
 Parts of the work
 -----------------
@@ -38,7 +45,8 @@ passes.
    * - Part
      - Contents
    * - hand models
-     - the pv_cell and Dickson models and the rival-pump study
+     - the pv_cell and Dickson models, the native diode table and the
+       rival-pump study, which are built
    * - primitives
      - the inverter, the dnw ring, the body-bias resistor, the LEF views
        and the body-bias leakage run
@@ -67,8 +75,11 @@ Findings
      - high
      - The pump uses ``nfet_05v0_nvt`` diodes. The ``nfet_03v3_nvt`` diode
        is built as a primitive for the rival pump.
-     - The rival-pump study belongs to the hand models and is not built
-       yet.
+     - The rival-pump study (``make study``) runs both pumps with ideal
+       0.3 V clocks at the nine corners. The ``nfet_03v3_nvt`` pump holds
+       VOUT within 5 mV of VIN at every corner at 500 kHz and at 1.7 MHz,
+       while the ``nfet_05v0_nvt`` pump gives 1.106 V at tt and 500 kHz
+       (the rival-pump study report).
    * - 1 The buffers cannot follow the bare ring
      - Buffer stages turn back before they reach the rails, so the clock
        swing at the pump collapses.
@@ -125,16 +136,22 @@ Findings
        the clock from a hand model of the ring and holds the bench's
        ``f_clk_hz`` to it within a factor of 1.5.
      - The cross-check tests show that a missing load fails and a halved
-       clock is flagged. They need the Dickson model of the hand models and
-       the 500 kOhm row of the benches, and neither is built yet.
+       clock is flagged. The Dickson model exists, and its own test flags a
+       halved clock against the second simulation of the pump. The
+       cross-check needs the hand model of the ring and the 500 kOhm row of
+       the benches, and neither is built yet.
    * - 7 One diode drop hides a lost stage
      - The diode drop changes along the chain, so a single drop for all
        stages errs by more than a lost stage moves the output.
      - medium
      - The Dickson model takes each diode's drop at its own cathode voltage
        from the diode's characterisation.
-     - A cross-check test with one stage removed must be flagged. It needs
-       the Dickson model of the hand models, which is not built yet.
+     - The Dickson model takes each diode's end drop from the native diode
+       table at its own cathode voltage. At tt into 2 MOhm its drops run
+       from -3 mV at the input diode to 130 mV at the output diode
+       (``tests/test_dickson.py``). The model's test flags a pump with one
+       stage fewer against the second simulation. The cross-check test with
+       one stage removed waits for the cross-check.
    * - 8 Fast corners overrun the CI time
      - Full-length extracted transients at the fast, hot corners take far
        longer than CI allows.

@@ -32,6 +32,27 @@ library.write("my_diode.gds")
 
 The kit's facts, its layers, rules, device ranges and model file, live in `pegpump/tech/sky130.py`.
 
+## Hand models
+
+Three models under `pegpump.models` give the figures that every later simulation is held to. Each is held to a second simulation in the tests, and `doc/models.md` describes them with their results.
+
+| Model | Gives | Committed view |
+|---|---|---|
+| `pv_cell` | the single-diode fit of the published photovoltaic cell, its maximum-power point and KMPP | `views/models/pv_cell.spice`, the fitted cell for benches |
+| `diode_table` | each native diode's forward drop, reverse current and terminal capacitance against cathode voltage at the nine locked corners | `views/characterisation/*.csv` |
+| `dickson` | VOUT of a pump against stages, stage capacitance, clock, swing, parasitic ratio, diode table and load, with its open-circuit voltage and output resistance | none |
+
+```python
+from pegpump import catalogue
+from pegpump.models import diode_table, dickson
+
+table = diode_table.read("views/characterisation/native_diode_05v0.csv")
+pump = dickson.Pump(stages=8, capacitance=10e-12, frequency=500e3, swing=0.3, vin=0.3, diode=table["tt"])
+print(pump.solve(2e6).vout, pump.open_circuit())
+```
+
+The fitted cell's subcircuit is a bench element. Never place it in a signed-off block.
+
 ## Building and signing off
 
 You need the `signoff` command on your PATH. It is the project's sign-off, and only a run whose last line is `SIGNOFF PASS` is signed off. While parts of the plan are still being built, a run ends in `SIGNOFF OPEN`, and `signoff/pending` lists what is open.
@@ -40,11 +61,20 @@ Install the package with `pip install -e ".[test]"`, then use these two commands
 
 | Command | Does |
 |---|---|
-| `make` | builds every cell's views into `build/` and runs `signoff run signoff/booster.toml` |
+| `make` | builds every cell's views and the models' views into `build/` and runs `signoff run signoff/booster.toml` |
 | `make test` | runs the unit tests, then does all that `make` does |
 
-CI runs `make test` and then prints `signoff/pending`, and it fails on SIGNOFF FAIL. `make views` builds the views alone (`python -m pegpump --out build`), and `make check-guard` checks the pump's guard ring on the built GDS. The generated SPICE views are committed under `views/spice/`, and sign-off fails when they differ from the ones just built, so copy `build/spice/*.spice` there after a change to a generator.
+CI runs `make test` and then prints `signoff/pending`, and it fails on SIGNOFF FAIL. These targets do one part of the work.
+
+| Target | Does |
+|---|---|
+| `make views` | builds the cells' SPICE and GDS views (`python -m pegpump --out build`) |
+| `make models` | fits the photovoltaic cell and runs the native diode bench at every locked corner, into `build/models/` and `build/characterisation/` |
+| `make check-guard` | checks the pump's guard ring on the built GDS |
+| `make study` | simulates the rival pump against the signed-off one with ideal clocks, outside CI, and writes `build/study/rival_pumps/rival_pumps.md` |
+
+The generated views are committed under `views/`, and sign-off fails when they differ from the ones just built. After a change to a generator, copy `build/spice/*.spice` to `views/spice/`, `build/models/*.spice` to `views/models/` and `build/characterisation/*.csv` to `views/characterisation/`.
 
 ## Documents
 
-`doc/design_review.rst` tracks each finding of the design review of the booster plan and the test or run that covers it.
+`doc/design_review.rst` tracks each finding of the design review of the booster plan and the test or run that covers it. `doc/models.md` describes the hand models and their agreement with ngspice, and `doc/rival_pumps.md` reports the rival-pump study.
