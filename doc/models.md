@@ -87,6 +87,6 @@ The model lies within 25 mV of ngspice at 12 of the 18 points. It misses at tt_h
 
 ### Where the model is weak
 
-The model is optimistic wherever the diodes' reverse leakage is a large share of the load current, which is at 80 C and at the slower clock. It takes each diode's reverse current at the end of its phase, where the reverse bias is smallest. Use the model there to preset a bench, not to judge a figure.
+The model is optimistic wherever the diodes' reverse leakage is a large share of the load current, which is at 80 C and at the slower clock. It takes each diode's reverse current at the end of its phase, where the reverse bias is smallest. Use the model there to preset a bench, not to judge a figure. Outside the table's cathode voltages, 0.1 V to 3 V, the model takes the nearest row.
 
 The model does not settle for the rival pump of `nfet_03v3_nvt` diodes at some corners, because that diode conducts nearly as well backwards as forwards. `tests/test_dickson.py` lists those corners as known misses, and the rival-pump study starts those runs at VIN instead.
