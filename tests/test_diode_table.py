@@ -173,3 +173,10 @@ def test_outside_the_table(curves):
         curves["tt"].row(3.5)
     with pytest.raises(ValueError, match="forward"):
         curves["tt"].drop(-1e-9, 0.5)
+
+
+def test_nearest_row(curves):
+    print("cathode voltages below and above the table move to its ends")
+    assert curves["tt"].nearest(0.05) == diode_table.CATHODES[0]
+    assert curves["tt"].nearest(3.5) == diode_table.CATHODES[-1]
+    assert curves["tt"].nearest(1.23) == 1.23

@@ -94,8 +94,7 @@ class Pump:
         """A pumped node's stage capacitance with its parasitic share, F."""
         if self.parasitic_ratio is not None:
             return self.capacitance / self.parasitic_ratio
-        cathode = float(np.clip(volts, self.diode.cathodes[0], self.diode.cathodes[-1]))
-        anode, cathode_capacitance = self.diode.capacitance(cathode)
+        anode, cathode_capacitance = self.diode.capacitance(self.diode.nearest(volts))
         return self.capacitance + anode + cathode_capacitance
 
     def end_drop(self, charge, series, cathode, pushed):
@@ -105,7 +104,7 @@ class Pump:
         the neighbouring diodes that squeezes the same two nodes together.
         """
         time = self.duty / self.frequency
-        cathode = float(np.clip(cathode, self.diode.cathodes[0], self.diode.cathodes[-1]))
+        cathode = self.diode.nearest(cathode)
         currents = self.diode.currents(cathode) + pushed
 
         # find the voltage where the diode stalls, between grid points
@@ -156,8 +155,7 @@ class Pump:
         for k in range(stages + 1):
             anode = self.vin if k == 0 else low[k]
             cathode = vout if k == stages else high[k + 1]
-            clipped = float(np.clip(cathode, self.diode.cathodes[0], self.diode.cathodes[-1]))
-            leaks[k] = max(-self.diode.current(anode - cathode, clipped), 0.0)
+            leaks[k] = max(-self.diode.current(anode - cathode, self.diode.nearest(cathode)), 0.0)
         backward = reverse * conduction
         forward = iout * period + backward
 

@@ -183,6 +183,10 @@ class Curve:
     anode_capacitance: np.ndarray
     cathode_capacitance: np.ndarray
 
+    def nearest(self, cathode):
+        """The cathode voltage moved onto the table's range, where a model takes the nearest row."""
+        return float(np.clip(cathode, self.cathodes[0], self.cathodes[-1]))
+
     def row(self, cathode):
         """The curve's levels at a cathode voltage, interpolated between tabled ones."""
         if not self.cathodes[0] - 1e-9 <= cathode <= self.cathodes[-1] + 1e-9:

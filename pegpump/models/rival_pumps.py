@@ -56,7 +56,7 @@ def study(tables, out, workers=None):
                     pump=pump, corner=corner, frequency=frequency, load=LOAD, vin=VIN, preset=models[key], cycles=CYCLES[frequency]
                 )
     print(f"rival_pumps: {len(runs)} runs of {pump_bench.DECK.name}")
-    named = {f"{pump_name(key)}": run for key, run in runs.items()}
+    named = {pump_name(key): run for key, run in runs.items()}
     outcomes = pump_bench.simulate(named, Path(out) / "runs", workers, keep_going=True)
     return {key: (outcomes[pump_name(key)], models[key]) for key in runs}
 
