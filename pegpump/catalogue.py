@@ -1,6 +1,6 @@
 """The cells that pegpump builds"""
 
-from .cells import DicksonPump, MimArray, NativeDiode, TapRing
+from .cells import BodyBias, DicksonPump, DnwRing, Inverter, IsolatedInverter, MimArray, NativeDiode, TapRing
 from .units import um
 
 # Diode of the pump: 200 um of nfet_05v0_nvt at 0.9 um, as eight fingers of 25 um
@@ -14,7 +14,39 @@ STAGE = MimArray(name="mim_array", unit_width=24.85 * um, unit_length=24.85 * um
 
 PUMP = DicksonPump(name="dickson_pump", diode=PUMP_DIODE, capacitor=STAGE, stages=8)
 
-# A lone guard ring, drawn as a cell of its own
+# Lone guard rings, drawn as cells of their own
 RING = TapRing(name="tap_ring", inner_width=10 * um, inner_height=10 * um)
+N_RING = TapRing(name="tap_ring_n", inner_width=10 * um, inner_height=10 * um, implant="n")
+DNW_RING = DnwRing(name="dnw_ring", inner_width=10 * um, inner_height=10 * um)
 
-CELLS = [PUMP_DIODE, RIVAL_DIODE, STAGE, RING, PUMP]
+# Inverter of the clock chain's kind: nFET 20 times the pFET's width, since the lvt nFET is the weak one
+INVERTER = Inverter(
+    name="inverter", nfet_width=5 * um, nfet_fingers=4, pfet_width=1 * um, pfet_fingers=1, length=0.35 * um
+)
+
+# A larger inverter of odd nFET and several pFET fingers at a longer gate, so that sign-off sees both
+# kinds of outer diffusion and a pFET row of more than one finger
+LARGE_INVERTER = Inverter(
+    name="inverter_large", nfet_width=8 * um, nfet_fingers=9, pfet_width=1.2 * um, pfet_fingers=3, length=0.5 * um
+)
+
+# The small inverter with its nFET in an isolated p-well
+ISOLATED_INVERTER = IsolatedInverter(name="inverter_isolated", inverter=INVERTER)
+
+# The feed of a p-well holding 1,000 um of nFET: res_xhigh_po of the narrowest width in series
+# segments, as many as the body-bias leakage run asks for at ff and 80 C
+BODY_BIAS = BodyBias(name="body_bias", width=0.35 * um, length=20 * um, segments=22)
+
+CELLS = [
+    PUMP_DIODE,
+    RIVAL_DIODE,
+    STAGE,
+    RING,
+    N_RING,
+    DNW_RING,
+    INVERTER,
+    LARGE_INVERTER,
+    ISOLATED_INVERTER,
+    BODY_BIAS,
+    PUMP,
+]

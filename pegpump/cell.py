@@ -1,7 +1,27 @@
 """Cell base class"""
 
 from . import units
+from .lef import macro
 from .tech import kit as load_kit
+
+
+def finger_junctions(fingers, finger, width, source_drain):
+    """Drain and source area (um2) and perimeter (um) of one finger of a row.
+
+    Fingers alternate source and drain from the left, and a diffusion between two fingers is split
+    between them.
+    """
+
+    # share each diffusion among the fingers that touch it
+    def part(index):
+        shared = 0 < index < fingers
+        area = source_drain * width
+        perimeter = 2 * (source_drain + width)
+        return (area / 2, perimeter / 2) if shared else (area, perimeter)
+
+    left, right = finger, finger + 1
+    drain, source = (right, left) if left % 2 == 0 else (left, right)
+    return part(drain), part(source)
 
 
 class Cell:
@@ -70,3 +90,6 @@ class Cell:
         """Draw the cell's shapes and instances."""
         raise NotImplementedError
 
+    def lef(self):
+        """The LEF macro of this cell's layout, its ports as pins and the rest of its metal as obstruction."""
+        return macro(self)

@@ -33,7 +33,7 @@ def test_unknown_corner():
 
 
 def test_stage_spice_units(views):
-    spice, _ = views[STAGE.name]
+    spice, _, _ = views[STAGE.name]
     lines = spice.read_text().splitlines()
 
     # take the body of the stage's own .subckt
@@ -54,7 +54,7 @@ def test_stage_spice_units(views):
 
 @pytest.mark.parametrize("cell", catalogue.CELLS, ids=lambda cell: cell.name)
 def test_no_multiplier(cell, views):
-    spice, _ = views[cell.name]
+    spice, _, _ = views[cell.name]
     text = spice.read_text()
     assert ".subckt" in text
     print(f"{cell.name}: no m= in {spice.name}")

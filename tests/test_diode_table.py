@@ -63,7 +63,7 @@ def test_second_simulation(curves, tmp_path, views):
     # apply it in ngspice
     deck = tmp_path / "check.sp"
     deck.write_text(CHECK)
-    spice_view, _ = views[catalogue.PUMP_DIODE.name]
+    spice_view, _, _ = views[catalogue.PUMP_DIODE.name]
     result = spice.run(
         deck, tmp_path / "run", corners.named("tt"), {"cathode": cathode, "drop": drop, "bias": bias},
         files={"diode.spice": spice_view}, expect=["forward_a", "reverse_a", "ramp_a"],

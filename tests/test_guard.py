@@ -121,7 +121,7 @@ def test_no_devices_fails(tmp_path):
 
 
 def test_pump(views, tmp_path):
-    _, gds = views[catalogue.PUMP.name]
+    _, gds, _ = views[catalogue.PUMP.name]
     ok, message = check(gds, "dickson_pump")
     print("pump:", message)
 

@@ -36,7 +36,7 @@ def labels(gds, name):
 
 @pytest.mark.parametrize("cell", catalogue.CELLS, ids=lambda cell: cell.name)
 def test_pin_texts_match_subckt(cell, views):
-    spice, gds = views[cell.name]
+    spice, gds, _ = views[cell.name]
     ports = subckt_ports(spice, cell.name)
     _, _, found = labels(gds, cell.name)
     texts = {text for text, _, _ in found}
@@ -47,7 +47,7 @@ def test_pin_texts_match_subckt(cell, views):
 
 @pytest.mark.parametrize("cell", catalogue.CELLS, ids=lambda cell: cell.name)
 def test_pin_texts_on_drawn_metal(cell, views):
-    _, gds = views[cell.name]
+    _, gds, _ = views[cell.name]
     library, top, found = labels(gds, cell.name)
     assert found, f"{cell.name} has no pin texts"
 

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from pegpump.cells import MimArray, NativeDiode
+from pegpump.cells import BodyBias, DnwRing, Inverter, MimArray, NativeDiode, TapRing
 from pegpump.tech import sky130
 from pegpump.units import registry, um
 
@@ -14,6 +14,9 @@ GRID = sky130.GRID
 DIODE = {"name": "diode", "width": 1 * um, "length": 1 * um, "fingers": 2, "device": "nfet_05v0_nvt"}
 DIODE_03V3 = {**DIODE, "length": 0.5 * um, "device": "nfet_03v3_nvt"}
 ARRAY = {"name": "array", "unit_width": 10 * um, "unit_length": 10 * um, "rows": 1, "columns": 2}
+INVERTER = {"name": "inverter", "nfet_width": 2 * um, "nfet_fingers": 2, "pfet_width": 1 * um, "pfet_fingers": 1, "length": 0.35 * um}
+RESISTOR = {"name": "resistor", "width": 0.35 * um, "length": 10 * um, "segments": 2}
+RING = {"name": "ring", "inner_width": 5 * um, "inner_height": 5 * um}
 
 # Fields that a device's range limits, and the side of the range
 RANGES = [
@@ -23,6 +26,11 @@ RANGES = [
     (NativeDiode, DIODE_03V3, "nfet_03v3_nvt", "width", "width"),
     (MimArray, ARRAY, "cap_mim_m3_1", "unit_length", "length"),
     (MimArray, ARRAY, "cap_mim_m3_1", "unit_width", "width"),
+    (Inverter, INVERTER, "nfet_01v8_lvt", "length", "length"),
+    (Inverter, INVERTER, "nfet_01v8_lvt", "nfet_width", "width"),
+    (Inverter, INVERTER, "pfet_01v8_lvt", "pfet_width", "width"),
+    (BodyBias, RESISTOR, "res_xhigh_po", "length", "length"),
+    (BodyBias, RESISTOR, "res_xhigh_po", "width", "width"),
 ]
 RANGE_IDS = [f"{device}-{field}" for _, _, device, field, _ in RANGES]
 
@@ -82,6 +90,18 @@ def test_range_one_step_past_fails(cls, base, device, field, side):
         (MimArray, ARRAY, "rows", 0),
         (MimArray, ARRAY, "columns", 0),
         (MimArray, ARRAY, "kit", "nokit"),
+        (Inverter, INVERTER, "length", 0.35),
+        (Inverter, INVERTER, "nfet_fingers", 0),
+        (Inverter, INVERTER, "pfet_width", 1.0025 * um),
+        (Inverter, INVERTER, "kit", "nokit"),
+        (BodyBias, RESISTOR, "width", 0.5 * um),
+        (BodyBias, RESISTOR, "width", 0.7 * um),
+        (BodyBias, RESISTOR, "segments", 0),
+        (BodyBias, RESISTOR, "length", 10),
+        (TapRing, RING, "implant", "x"),
+        (TapRing, RING, "inner_width", 0.25 * um),
+        (DnwRing, RING, "inner_height", 0.25 * um),
+        (DnwRing, RING, "kit", "nokit"),
     ],
 )
 def test_bad_field_named(cls, base, field, value):

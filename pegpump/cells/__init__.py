@@ -1,8 +1,12 @@
 """pegpump cells"""
 
+from .body_bias import BodyBias
 from .dickson_pump import DicksonPump
+from .dnw_ring import DnwRing
+from .inverter import Inverter
+from .isolated_inverter import IsolatedInverter
 from .mim_array import MimArray
 from .native_diode import NativeDiode
 from .tap_ring import TapRing
 
-__all__ = ["DicksonPump", "MimArray", "NativeDiode", "TapRing"]
+__all__ = ["BodyBias", "DicksonPump", "DnwRing", "Inverter", "IsolatedInverter", "MimArray", "NativeDiode", "TapRing"]

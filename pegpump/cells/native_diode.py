@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from ..cell import Cell
+from ..cell import Cell, finger_junctions
 from ..draw import Canvas
 from ..units import count, length, um
 from .tap_ring import TapRing
@@ -102,19 +102,7 @@ class NativeDiode(Cell):
 
     def junctions(self, finger):
         """Drain and source area (um2) and perimeter (um) of one finger, shared diffusions split in half."""
-        width = self.um["width"]
-        source_drain = self.tech.NATIVE["source_drain"]
-
-        # share each diffusion among the fingers that touch it
-        def part(index):
-            shared = 0 < index < self.fingers
-            area = source_drain * width
-            perimeter = 2 * (source_drain + width)
-            return (area / 2, perimeter / 2) if shared else (area, perimeter)
-
-        left, right = finger, finger + 1
-        drain, source = (right, left) if left % 2 == 0 else (left, right)
-        return part(drain), part(source)
+        return finger_junctions(self.fingers, finger, self.um["width"], self.tech.NATIVE["source_drain"])
 
     def subckt(self):
         model = self.tech.DEVICES[self.device].model

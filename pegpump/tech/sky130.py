@@ -40,7 +40,13 @@ LAYERS = {
     "hvntm": (125, 20),
     "hvi": (75, 20),
     "lvid": (81, 60),
+    "poly_resistor": (66, 13),
+    "urpm": (79, 20),
 }
+
+
+# LEF names of the routing layers, from the kit's technology LEF
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
 
 
 @dataclass(frozen=True)
@@ -101,8 +107,53 @@ NATIVE = {
     "lvid_enclosure": 0.185,
 }
 
+# Thin-oxide FET rules, as drawn for the lvt inverter
+THIN = {
+    # diffusion beside the outer gates and between gates
+    "source_drain": 0.29,
+    # poly past the diffusion at the end without a contact
+    "poly_endcap": 0.13,
+    # poly contact to n+ and to p+ diffusion (licon.14, licon.9 with psdm.5a) and the poly pad past it
+    "gate_contact_to_diff": 0.19,
+    "gate_contact_to_pdiff": 0.235,
+    "gate_pad_end": 0.08,
+    # NPC around a poly contact
+    "npc_enclosure": 0.1,
+    # implant and marker enclosures of diffusion or gate
+    "nsdm_enclosure": 0.125,
+    "psdm_enclosure": 0.125,
+    "lvtn_enclosure": 0.18,
+    # n-well around p+ diffusion and n+ tap, and from n+ diffusion
+    "nwell_enclosure": 0.18,
+    "nwell_to_ndiff": 0.34,
+}
+
 # Width of a tap ring's diffusion
 TAP_WIDTH = 0.29
+
+# Well rules nwell.1, nwell.2a, nwell.5a, nwell.6, dnwell.2 and diff/tap.11
+WELL = {
+    "nwell_width": 0.84,
+    "nwell_spacing": 1.27,
+    "nwell_past_dnwell": 0.4,
+    "dnwell_under_nwell": 1.03,
+    "dnwell_width": 3.0,
+    "ptap_to_nwell": 0.13,
+}
+
+# Precision poly resistor rules: head length (licon.1c with li.5), contact slot, implant enclosures
+# as Magic writes them for res_xhigh_po, and the kit's widths that extract as a named device
+RESISTOR = {
+    "head": 2.16,
+    "slot_width": 0.19,
+    "slot_border": 0.08,
+    "urpm_enclosure": 0.2,
+    "urpm_width": 1.27,
+    "psdm_enclosure": 0.11,
+    "npc_enclosure": 0.095,
+    "to_diffusion": 0.48,
+    "widths": (0.35, 0.69, 1.41, 2.85, 5.73),
+}
 
 # MIM capacitor rules capm.1 to capm.5 and capm.2b, capm.11
 CAPM = {
@@ -132,6 +183,9 @@ DEVICES = {
     "nfet_05v0_nvt": Device("sky130_fd_pr__nfet_05v0_nvt", 0.9, 25.25, 0.42, 101.0),
     "nfet_03v3_nvt": Device("sky130_fd_pr__nfet_03v3_nvt", 0.5, 0.908, 0.42, 101.0),
     "cap_mim_m3_1": Device("sky130_fd_pr__cap_mim_m3_1", 2.0, 30.0, 2.0, 30.0),
+    "nfet_01v8_lvt": Device("sky130_fd_pr__nfet_01v8_lvt", 0.35, 20.0, 0.42, 100.0),
+    "pfet_01v8_lvt": Device("sky130_fd_pr__pfet_01v8_lvt", 0.35, 20.0, 0.42, 100.0),
+    "res_xhigh_po": Device("sky130_fd_pr__res_xhigh_po", 0.5, 1000.0, 0.35, 5.73),
 }
 
 

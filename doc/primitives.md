@@ -1,0 +1,85 @@
+# Primitives of the clock chain
+
+The ring oscillator, the non-overlap generator and the clock buffers are built from four primitives. The `inverter` gives the gain, the `dnw_ring` isolates the p-well under its nFETs, the `body_bias` resistor feeds that p-well from VIN, and the tap rings tie wells and substrate. Each is a cell object in `pegpump.cells`, and its generator writes the SPICE, GDS and LEF views from the same object. The catalogue in `pegpump.catalogue` holds an instance of each, and sign-off checks every one.
+
+## Inverter
+
+`Inverter` draws `nfet_01v8_lvt` and `pfet_01v8_lvt` with one gate length for both. The nFET row lies at the bottom and the pFET row above it in an n-well. The gates of both rows are contacted between the rows, where one met1 bus joins them as the input. The fingers alternate source and drain from the left. The sources run out to a met1 bus below the nFET (VSS) and above the pFET (VDD). The drains climb by via1 to one met2 plate over both rows, the output. A p+ strip under VSS taps the nFET's body and an n+ strip over VDD taps the n-well, each on a port of its own.
+
+| Port | Metal | Meaning |
+|---|---|---|
+| IN | met1 | both gates |
+| OUT | met2 | both drains |
+| VDD | met1 | pFET source |
+| VSS | met1 | nFET source |
+| PWELL | met1 | nFET body, the p+ strip |
+| NWELL | met1 | pFET body, the n+ strip |
+
+| Field | Meaning |
+|---|---|
+| `nfet_width`, `nfet_fingers` | width of one nFET finger and the number of fingers |
+| `pfet_width`, `pfet_fingers` | the same for the pFET |
+| `length` | gate length of both devices, 0.35 um at least |
+
+The SPICE view gives each finger as its own instance, with the junction areas and perimeters of its drawn source and drain. A diffusion between two fingers is split between them. Because the bodies are ports, you can bias the nFET's p-well forward and tie the n-well apart from the pFET's source.
+
+The catalogue holds two sizes. `inverter` has four nFET fingers of 5 um and one pFET finger of 1 um at 0.35 um, the clock chain's kind of inverter with an nFET 20 times the pFET's width. `inverter_large` has nine nFET fingers of 8 um and three pFET fingers of 1.2 um at 0.5 um, so that sign-off also sees an odd finger count and a pFET row of several fingers.
+
+The inverter table in the hand models guide gives the devices' currents per um at every locked corner. Use it rather than the booster architecture's figures, which came from 10 um devices and do not hold for narrow fingers.
+
+## Inverter in an isolated p-well
+
+`IsolatedInverter` places an inverter inside a `dnw_ring`, 0.7 um clear of the ring's p+ tap so that the inverter's n-well stays the n-well spacing away from the ring's. The inverter's n-well lies over the deep n-well and joins it, so the pFET's body is the deep n-well. The inverter's p+ strip and the ring's p+ ring both tap the isolated p-well.
+
+| Port | Meaning |
+|---|---|
+| IN, OUT, VDD, VSS | the inverter's |
+| PWELL | the isolated p-well, the nFET's body |
+| DNW | the deep n-well and the pFET's n-well |
+
+In the booster, DNW sits at VIN, so the p-well junction to the deep n-well is never forward-biased, and PWELL is fed from VIN through `body_bias`. The substrate outside the deep n-well has no tap in this cell. The cell that places it ties the substrate.
+
+## Tap rings
+
+`TapRing` draws a closed ring of tap with contacts, local interconnect and met1 around an inner box. A p+ ring (`implant="p"`) ties the substrate or a p-well and has the port VSS. An n+ ring (`implant="n"`) sits in an n-well ring of its own, just wide enough for the n-well's width rule, and has the port VDD. The contacts of the ring's top and bottom sides stay a cut spacing clear of those of its left and right sides. The catalogue's `tap_ring` and `tap_ring_n` enclose 10 um by 10 um.
+
+## Deep n-well ring
+
+`DnwRing` isolates a p-well. Its inner box holds what sits in the p-well. Outwards from the box lie a p+ ring (PWELL), a gap of 0.4 um, and an n-well ring that carries an n+ tap ring (DNW). The deep n-well ends under the n-well ring, 1.05 um past the ring's inner edge, and the ring reaches 0.45 um past the deep n-well. These clear the well rules' 1.03 um and 0.4 um. The catalogue's `dnw_ring` has an inner box of 10 um by 10 um.
+
+| Port | Meaning |
+|---|---|
+| DNW | the deep n-well and its n-well ring |
+| PWELL | the isolated p-well |
+
+## Body-bias resistor
+
+`BodyBias` draws `res_xhigh_po` as straight segments side by side, each a poly strip with a contact head of 2.16 um at both ends. Local interconnect joins neighbouring heads, alternately at the top and the bottom, so the segments are in series from SUPPLY to PWELL. The resistor lies over the substrate, which a p+ ring ties to VSS, and the SPICE view gives the substrate as each segment's third terminal.
+
+| Port | Meaning |
+|---|---|
+| SUPPLY | the end at the supply, VIN in the booster |
+| PWELL | the end at the isolated p-well |
+| VSS | the substrate under the resistor |
+
+| Field | Meaning |
+|---|---|
+| `width` | one of the kit's widths, 0.35, 0.69, 1.41, 2.85 or 5.73 um, the only ones that extract as a named device |
+| `length` | body length of one segment |
+| `segments` | number of segments in series |
+
+Each segment is the kit's subcircuit for its width, such as `sky130_fd_pr__res_xhigh_po_0p35`. Its length is the body and the resistor marker's 0.08 um reach into each head, which is the length that Magic extracts.
+
+The feed must hold the p-well's junction current at the fast corner and 80 C, where a p-well tied to VIN draws microamps. The body-bias leakage run (`make leakage`) finds that a p-well with 1,000 um of nFET needs at least 2.674 MOhm to stay below 100 nA at VIN 0.5 V, an R times width of 2,674 MOhm um. A smaller p-well needs proportionally more. The catalogue's `body_bias` holds 22 segments of 0.35 um by 20 um, the count that the run asks for at 1,000 um. The design review table, finding 10, gives the run's figures at every corner.
+
+## Views and checks
+
+`python -m pegpump --out build` writes `spice/`, `gds/` and `lef/` for every catalogue cell. The LEF view is a macro of CLASS BLOCK whose size is the layout's bounding box over all layers. Each port's pin is its labelled pin box on its own metal, and the rest of the metal of li1 and met1 to met4 is obstruction. Its geometry keeps the layout's coordinates, and ORIGIN moves the bounding box's lower left corner to the placement point.
+
+| Check | Does |
+|---|---|
+| `signoff run signoff/booster.toml` | DRC, LVS, extraction and the LEF check of every listed cell |
+| `make check-views` | reads each cell's GDS, LEF and SPICE views back, and compares the ports, their order, their metals and the size |
+| `make check-rings` | checks that each lone ring's ports lie on closed tap rings of the right kind with contacts on every side, on nets of their own |
+
+The lone rings hold no device, and signoff's LVS refuses a schematic without one. Their LVS item stays open in `signoff/pending` with a reason that starts with 'tool:', and `make check-rings` stands in for it. The same generators' rings pass LVS inside `native_diode_05v0`, `dickson_pump` and `inverter_isolated`.
