@@ -20,16 +20,26 @@ carries ad, as, pd and ps taken from the drawn geometry. The MIM array has
 eight units of 24.85 um, 10 pF at tt. The tap ring and the eight-stage
 Dickson pump with its guard ring complete the part.
 
+The primitives of the clock chain exist too. The inverter of
+``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` brings both bodies out, and it is
+drawn alone, at a second size, and in the isolated p-well of a deep n-well
+ring. The tap ring has its n+ kind, and the ``res_xhigh_po`` body-bias
+resistor feeds the isolated p-well. Every cell has a LEF view.
+
 The checks that run on these cells are the kit's DRC in KLayout and Magic,
-LVS in netgen, parasitic extraction and the guard ring layout check
+LVS in netgen, parasitic extraction, the LEF check, the read-back of each
+cell's views (``make check-views``), the lone rings' check that stands in
+for their LVS (``make check-rings``) and the guard ring layout check
 (``make check-guard``).
 
 The hand models exist too. The photovoltaic cell is fitted to the published
 one, the native diodes are characterised at the nine locked corners, and
 the Dickson model predicts the pump from the diode table. Each is held to a
 second simulation. The rival-pump study has run both pumps with ideal
-clocks at the nine corners. No bench of the booster, oscillator or buffer
-exists, so no row below is closed by a result on the booster.
+clocks at the nine corners. The inverter is characterised at the same corners,
+and the body-bias leakage run sizes the p-well's feed. No bench of the
+booster, oscillator or buffer exists, so no row below is closed by a result
+on the booster.
 
 Parts of the work
 -----------------
@@ -49,7 +59,7 @@ passes.
        rival-pump study, which are built
    * - primitives
      - the inverter, the dnw ring, the body-bias resistor, the LEF views
-       and the body-bias leakage run
+       and the body-bias leakage run, which are built
    * - the booster
      - the oscillator, the non-overlap generator, the clock buffers, the
        booster layout and the timed start-up
@@ -177,9 +187,26 @@ Findings
      - The p-well is fed through a ``res_xhigh_po`` resistor so that the bias
        limits itself when hot, and deep n-well sits at VIN. Junction areas
        are in every generated SPICE view.
-     - The leakage run of the biased booster at ff and 80 C with VIN at
-       0.5 V belongs to the primitives. The p-well current printed by the
-       steady bench belongs to the benches. Neither is built yet.
+     - The leakage run (``make leakage``, which writes the body-bias leakage
+       report) stands in for the booster, which is not built yet. It runs
+       ``inverter_isolated`` with its drawn junction areas at ff, 80 C and low
+       passives, with VIN, VDD and deep n-well at 0.5 V and the input at
+       whichever of 0 V and VIN draws more, as a block of 50 inverters with
+       1,000 um of nFET on one p-well. Tied to VIN, the p-well draws 89.31 uA.
+       The swept junction current is 0.555 nA per um at 0.3 V and 161 times
+       more at 0.5 V, close to the plan's figures. The p-well reaches the limit
+       of 100 nA per 1,000 um at 0.2326 V, so its feed must be at least
+       2.674 MOhm for 1,000 um, an R times width of 2,674 MOhm um. At ff and
+       80 C that is 22 segments of 0.35 um by 20 um, which is what the
+       catalogue's ``body_bias`` now holds. Fed through it, the block draws
+       96.8 nA with the p-well at 0.231 V. At VIN 0.30 V the same resistor
+       leaves the p-well at 0.299 V to 0.300 V at -20 C, 0.284 V to 0.286 V at
+       27 C and 0.190 V to 0.195 V at 80 C, so the forward bias holds when cold
+       and limits itself when hot. ``tests/test_body_leakage.py`` reruns the
+       case at ff and 80 C and holds it to these figures. A smaller p-well
+       needs a larger feed, by the same R times width. The p-well current
+       printed by the steady bench belongs to the benches and is not built
+       yet.
 
 Cases from the second review of the plan
 ----------------------------------------

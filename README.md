@@ -1,6 +1,6 @@
 # pegpump
 
-pegpump is a Python library of SKY130 layout primitives and the low-voltage booster built from them. The booster lets a sensor node wake from a miniature photovoltaic cell that gives well under 0.5 V, with no battery. Each cell is one Python object, and its generator writes the cell's SPICE and GDS views from that object with `klayout.db`, so the views can't drift apart.
+pegpump is a Python library of SKY130 layout primitives and the low-voltage booster built from them. The booster lets a sensor node wake from a miniature photovoltaic cell that gives well under 0.5 V, with no battery. Each cell is one Python object, and its generator writes the cell's SPICE, GDS and LEF views from that object with `klayout.db`, so the views can't drift apart.
 
 ## Cells
 
@@ -10,9 +10,15 @@ pegpump is a Python library of SKY130 layout primitives and the low-voltage boos
 | `native_diode_03v3` | the same with `nfet_03v3_nvt` at 0.5 um, for the rival pump | ANODE, CATHODE, VSS |
 | `mim_array` | eight unit `cap_mim_m3_1` of 24.85 um on one met3 bottom plate, top plates joined on met4 | TOP, BOTTOM |
 | `tap_ring` | a closed p+ tap ring with contacts, local interconnect and met1 | VSS |
+| `tap_ring_n` | the n+ kind of the same ring, in an n-well ring of its own | VDD |
+| `dnw_ring` | a deep n-well with its n-well ring, an n+ tap ring on the n-well and a p+ ring that taps the isolated p-well inside | DNW, PWELL |
+| `inverter` | `nfet_01v8_lvt` of four fingers of 5 um and `pfet_01v8_lvt` of 1 um, both at 0.35 um, with each body on a port of its own | IN, OUT, VDD, VSS, PWELL, NWELL |
+| `inverter_large` | the same generator with nine nFET fingers of 8 um and three pFET fingers of 1.2 um at 0.5 um | IN, OUT, VDD, VSS, PWELL, NWELL |
+| `inverter_isolated` | `inverter` in the isolated p-well of a `dnw_ring`, its n-well joined to the deep n-well | IN, OUT, VDD, VSS, PWELL, DNW |
+| `body_bias` | `res_xhigh_po` of 0.35 um in 22 segments of 20 um, from a supply to a p-well, over substrate tied by a p+ ring | SUPPLY, PWELL, VSS |
 | `dickson_pump` | nine `native_diode_05v0` and eight `mim_array` stages of 10 pF, inside a closed guard ring | IN, CLK1, CLK2, OUT, VSS |
 
-Every port is labelled on metal in the cell's top level. The diode's SPICE view carries each finger's junction areas and perimeters (ad, as, pd, ps) from the drawn geometry. The MIM array reports its modelled capacitance with `capacitance("tt")` and `capacitance("low")`.
+Every port is labelled on metal in the cell's top level. Every transistor's SPICE line carries its junction areas and perimeters (ad, as, pd, ps) from the drawn geometry. The MIM array reports its modelled capacitance with `capacitance("tt")` and `capacitance("low")`. `doc/primitives.md` describes the inverter, the rings and the body-bias resistor.
 
 ## Using the library
 
@@ -34,12 +40,13 @@ The kit's facts, its layers, rules, device ranges and model file, live in `pegpu
 
 ## Hand models
 
-Three models under `pegpump.models` give the figures that every later simulation is held to. Each is held to a second simulation in the tests, and `doc/models.md` describes them with their results.
+Four models under `pegpump.models` give the figures that every later simulation is held to. Each is held to a second simulation in the tests, and `doc/models.md` describes them with their results.
 
 | Model | Gives | Committed view |
 |---|---|---|
 | `pv_cell` | the single-diode fit of the published photovoltaic cell, its maximum-power point and KMPP | `views/models/pv_cell.spice`, the fitted cell for benches |
 | `diode_table` | each native diode's forward drop, reverse current and terminal capacitance against cathode voltage at the nine locked corners | `views/characterisation/*.csv` |
+| `inverter_table` | the inverter's nFET and pFET drain current per um at VIN of 0.25 V to 0.30 V, with the body plain and forward-biased, at the nine locked corners | `views/characterisation/inverter.csv` |
 | `dickson` | VOUT of a pump against stages, stage capacitance, clock, swing, parasitic ratio, diode table and load, with its open-circuit voltage and output resistance | none |
 
 ```python
@@ -68,12 +75,15 @@ CI runs `make test` and then prints `signoff/pending`, and it fails on SIGNOFF F
 
 | Target | Does |
 |---|---|
-| `make views` | builds the cells' SPICE and GDS views (`python -m pegpump --out build`) |
-| `make models` | fits the photovoltaic cell and runs the native diode bench at every locked corner, into `build/models/` and `build/characterisation/` |
+| `make views` | builds the cells' SPICE, GDS and LEF views (`python -m pegpump --out build`) |
+| `make models` | fits the photovoltaic cell and runs the native diode and inverter benches at every locked corner, into `build/models/` and `build/characterisation/` |
+| `make leakage` | runs the isolated inverter's p-well leakage at ff and 80 C, sizes its feed resistor and writes `build/leakage/body_leakage.md` |
+| `make check-views` | reads every cell's GDS, LEF and SPICE views back and compares their ports, pin layers and size |
+| `make check-rings` | checks that each ring cell's ports lie on closed, contacted tap rings of the right kind and are not shorted |
 | `make check-guard` | checks the pump's guard ring on the built GDS |
 | `make study` | simulates the rival pump against the signed-off one with ideal clocks, outside CI, and writes `build/study/rival_pumps/rival_pumps.md` |
 
-The generated views are committed under `views/`, and sign-off fails when they differ from the ones just built. After a change to a generator, copy `build/spice/*.spice` to `views/spice/`, `build/models/*.spice` to `views/models/` and `build/characterisation/*.csv` to `views/characterisation/`.
+The generated views are committed under `views/`, and sign-off fails when they differ from the ones just built. After a change to a generator, copy `build/spice/*.spice` to `views/spice/`, `build/lef/*.lef` to `views/lef/`, `build/models/*.spice` to `views/models/` and `build/characterisation/*.csv` to `views/characterisation/`.
 
 ## Documents
 

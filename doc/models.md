@@ -1,6 +1,6 @@
 # Hand models
 
-The hand models give the figures that every later simulation of the booster is held to. There are three of them, all under `pegpump.models`. The photovoltaic cell model describes the source that the booster must start from. The native diode table describes the pump's diodes at every locked corner. The Dickson model predicts the pump's output from the two. Each model is held to a second simulation in the tests, so that a change that moves a model away from ngspice fails CI.
+The hand models give the figures that every later simulation of the booster is held to. There are four of them, all under `pegpump.models`. The photovoltaic cell model describes the source that the booster must start from. The native diode table describes the pump's diodes at every locked corner, and the inverter table does the same for the devices of the clock chain. The Dickson model predicts the pump's output from the diode table. Each model is held to a second simulation in the tests, so that a change that moves a model away from ngspice fails CI.
 
 ## Photovoltaic cell
 
@@ -39,6 +39,39 @@ Each table is a committed view, `views/characterisation/native_diode_05v0.csv` a
 Every current includes the anode's junction leakage, so a reverse current can be negative when the anode sits high and hot. `diode_table.read` refuses a table with a missing column, a field that is not a number, a missing cathode voltage or drops that do not rise with current.
 
 `tests/test_diode_table.py` applies one tabled point of `native_diode_05v0` at tt in a second ngspice deck. At a cathode of 0.6 V the table gives 86.74 mV at 1 uA and 432.3 nA at 0.3 V reverse, and the deck's operating point gives the same within 1%. The anode's 149 fF from the AC drive agrees with a fast transient ramp through zero drop within 10%.
+
+## Inverter table
+
+`benches/inverter_current.sp` measures the drain current of each device of the `inverter` cell, with its drawn junction areas, at |VGS| = |VDS| = VIN for VIN of 0.25 V, 0.27 V and 0.30 V. Each device runs with its body at its source and with 0.3 V of forward body bias, the nFET's body above its source and the pFET's below. For the nFET, the gate, drain and VDD sit at VIN, which leaves the pFET off with no voltage across it. For the pFET, the gate, drain and VSS sit at 0 V. The bench reads the current in the drain alone, so a forward-biased source junction adds nothing to it. `python -m pegpump.models.inverter_table --spice build/spice --out build/characterisation` runs it at the nine locked corners, one ngspice run a corner, and `make models` runs it as part of `make`.
+
+The table is the committed view `views/characterisation/inverter.csv`, and a row holds one current.
+
+| Column | Meaning |
+|---|---|
+| `corner` | the locked corner |
+| `device` | `nfet` or `pfet` |
+| `vin_v` | VIN, the magnitude of both VGS and VDS |
+| `body_bias_v` | 0 for the body at the source, 0.3 for forward bias |
+| `drain_current_a_per_um` | the drain current over the device's whole width, 20 um for the nFET and 1 um for the pFET |
+
+`inverter_table.read` gives a table that you index by corner, device, VIN and bias, as in `table["tt", "nfet", 0.30, 0.3]`. An entry that the table lacks raises `KeyError` with the entry and the table's contents in its message. A table with a missing column, a field that is not a number, a current that is not positive or a corner without all twelve of its entries raises `ValueError`.
+
+The currents at tt and ss_cold, in nA per um, are these.
+
+| Corner | Device | Body | 0.25 V | 0.27 V | 0.30 V |
+|---|---|---|---|---|---|
+| tt | nFET | plain | 0.602 | 1.059 | 2.455 |
+| tt | nFET | biased | 4.334 | 7.270 | 15.62 |
+| tt | pFET | plain | 142.4 | 202.0 | 329.8 |
+| tt | pFET | biased | 408.4 | 541.8 | 799.7 |
+| ss_cold | nFET | plain | 0.0256 | 0.0505 | 0.139 |
+| ss_cold | nFET | biased | 0.307 | 0.577 | 1.473 |
+| ss_cold | pFET | plain | 1.193 | 2.177 | 5.105 |
+| ss_cold | pFET | biased | 8.995 | 14.68 | 29.26 |
+
+`tests/test_inverter_table.py` applies the biased point at 0.27 V at tt to one bare finger of each device, 5 um of nFET and 1 um of pFET without junction areas. Its operating point agrees with the table within 0.1%, against the 1% that the test allows.
+
+The booster architecture (section Device choices and the evidence for them) gives plain currents at 0.30 V from single 10 um devices without junction areas. These are 2.7 nA/um for the nFET and 180 nA/um for the pFET at tt, and 0.15 nA/um and 2.0 nA/um at ss and -20 C. The inverter's nFET carries 7% to 9% less than that, and its pFET 1.8 times as much at tt and 2.6 times as much at ss_cold. The test reruns bare 10 um devices beside the table, and they give the architecture's figures within 2% against the 3% that the test allows, so the difference comes from the narrower fingers and not from the junction areas. Use this table rather than the architecture's figures for the inverter.
 
 ## Dickson pump
 
