@@ -1,14 +1,14 @@
 """Lone guard ring check tests"""
 
-import io
 import os
 import shutil
 import subprocess
 import sys
-from contextlib import redirect_stdout
 
 import klayout.db as db
 import pytest
+
+import check_runs
 
 from pegpump import builder, catalogue, rings
 from pegpump.rings import check, main
@@ -38,22 +38,12 @@ def build(clean, tmp_path):
 
 def run(build):
     """Run the whole check on a build folder; returns its exit code and its lines."""
-    output = io.StringIO()
-    with redirect_stdout(output):
-        code = main(["--build", str(build)])
-    lines = output.getvalue().splitlines()
-    print("\n".join(lines))
-    return code, lines
+    return check_runs.run(main, build)
 
 
 def fails(build, cell, reason):
     """Check that a cell fails for a reason, both on its own and in the whole check."""
-    reasons = check(cell, build)
-    assert any(reason in line for line in reasons), f"no reason holds {reason!r}"
-    code, lines = run(build)
-    assert code == 1
-    assert any(line.startswith(f"check-rings: {cell.name}: FAIL") for line in lines)
-    assert lines[-1].startswith("check-rings: FAIL")
+    check_runs.fails("check-rings", check, main, build, cell, reason)
 
 
 def spoil(build, cell, change):
