@@ -1,14 +1,23 @@
 # pegpump views, sign-off and tests
 
-PYTHON ?= python3
 CONFIG = signoff/booster.toml
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+INSTALLED = $(VENV)/installed
 
 .PHONY: all views models leakage signoff test unit check-guard check-views check-rings study
 
 all: signoff
 
+# create the virtual environment and install the package with its test extra
+$(INSTALLED): pyproject.toml
+	@echo "setup: installing pegpump and its test extra into $(VENV)"
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --editable ".[test]"
+	touch $@
+
 # build every cell's views from source
-views:
+views: $(INSTALLED)
 	$(PYTHON) -m pegpump --out build
 
 # fit the photovoltaic cell and characterise the native diodes and the inverter at every corner
@@ -26,14 +35,14 @@ signoff: views models check-views check-rings
 	signoff run $(CONFIG)
 
 # run the unit tests
-unit:
+unit: $(INSTALLED)
 	$(PYTHON) -m pytest -v -s
 
 # what CI runs
 test: unit signoff
 
 # check the pump's guard ring on the built GDS
-check-guard:
+check-guard: $(INSTALLED)
 	$(PYTHON) -m pegpump.guard build/gds/dickson_pump.gds dickson_pump
 
 # read every cell's GDS, LEF and SPICE back and compare their ports and size
@@ -45,5 +54,5 @@ check-rings: views
 	$(PYTHON) -m pegpump.rings --build build
 
 # simulate the rival pump against the signed-off one with ideal clocks, outside CI
-study:
+study: $(INSTALLED)
 	$(PYTHON) -m pegpump.models.rival_pumps --tables views/characterisation --out build/study/rival_pumps

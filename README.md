@@ -62,16 +62,26 @@ The fitted cell's subcircuit is a bench element. Never place it in a signed-off 
 
 ## Building and signing off
 
-You need the `signoff` command on your PATH. It is the project's sign-off, and only a run whose last line is `SIGNOFF PASS` is signed off. While parts of the plan are still being built, a run ends in `SIGNOFF OPEN`, and `signoff/pending` lists what is open.
+You need these system tools on your PATH. The two commands below do the rest of the set-up.
 
-Install the package with `pip install -e ".[test]"`, then use these two commands.
+| Tool | Used for |
+|---|---|
+| `make`, `patch` and `git` | the Makefile, and the planted faults that sign-off applies to a copy of the project |
+| `python3` 3.11 or later, with its `venv` module | the project's virtual environment |
+| `ngspice` | the models' benches and every simulation in sign-off |
+| `signoff` | judging every view against the specification |
+| `magic`, `netgen` and `klayout` | the DRC, LVS and extraction that `signoff` runs |
+
+The SKY130 kit must lie under `$PDK_ROOT` with `$PDK` set to `sky130A`. `signoff` is the project's sign-off, and only a run whose last line is `SIGNOFF PASS` is signed off. While parts of the plan are still being built, a run ends in `SIGNOFF OPEN`, and `signoff/pending` lists what is open.
 
 | Command | Does |
 |---|---|
 | `make` | builds every cell's views and the models' views into `build/` and runs `signoff run signoff/booster.toml` |
 | `make test` | runs the unit tests, then does all that `make` does |
 
-CI runs `make test` and then prints `signoff/pending`, and it fails on SIGNOFF FAIL. These targets do one part of the work.
+Both commands first create the virtual environment `.venv` when it is missing or older than `pyproject.toml`, and install the package into it with its test extra. That first run fetches the Python dependencies from PyPI. Every target runs the package from `.venv`, so you don't need to activate it.
+
+CI installs from Debian's packages any of these tools that Debian packages and the machine lacks, runs `make test`, then prints `signoff/pending`. It fails on SIGNOFF FAIL. These targets do one part of the work.
 
 | Target | Does |
 |---|---|
