@@ -35,7 +35,7 @@ ISOLATED_INVERTER = IsolatedInverter(name="inverter_isolated", inverter=INVERTER
 
 # The feed of a p-well holding 1,000 um of nFET: res_xhigh_po of the narrowest width in series
 # segments, as many as the body-bias leakage run asks for at ff and 80 C
-BODY_BIAS = BodyBias(name="body_bias", width=0.35 * um, length=20 * um, segments=22)
+BODY_BIAS = BodyBias(name="body_bias", width=0.35 * um, length=20 * um, segments=25)
 
 CELLS = [
     PUMP_DIODE,

@@ -44,8 +44,15 @@ class Result:
 
 
 def setup(corner, parameters):
-    """The models, temperature and parameters of a run, for the deck's `.include setup.spice`."""
+    """The models, temperature and parameters of a run, for the deck's `.include setup.spice`.
+
+    Every run takes res_xhigh_po with its temperature coefficients put back, as
+    `sky130.resistor_correction` explains.
+    """
     lines = [f"* {corner.name}: {corner.process}, {corner.temperature:g} C, {corner.passives} passives"]
+
+    # put the resistor's temperature coefficients back, ahead of the models
+    lines += sky130.resistor_correction()
     lines += sky130.models(corner.process, corner.passives)
     lines += [f".temp {corner.temperature:g}"]
     lines += [f".param {name}={value}" for name, value in parameters.items()]

@@ -11,20 +11,20 @@ from pegpump.models import body_leakage
 from pegpump.models.body_leakage import Case
 from pegpump.models.diode_table import read_numbers
 
-# Figures of the design review table, finding 10, from python -m pegpump.models.body_leakage
+# Figures of the primitives guide, section Body-bias resistor, from python -m pegpump.models.body_leakage
 DOCUMENTED = {
     "tied_a": 89.31e-6,
-    "fed_a": 96.8e-9,
+    "fed_a": 96.7e-9,
     "fed_v": 0.231,
     "crossing_v": 0.2326,
     "resistance_ohm": 2.674e6,
-    "segment_ohm": 126.17e3,
+    "segment_ohm": 111.11e3,
 }
-SEGMENTS = 22
+SEGMENTS = 25
 SURVEY = {
-    "tt": 0.284, "tt_cold": 0.299, "tt_hot": 0.190,
-    "ss_cold": 0.300, "ss": 0.286, "ss_hot": 0.195,
-    "ff_cold": 0.300, "ff": 0.286, "ff_hot": 0.195,
+    "tt": 0.283, "tt_cold": 0.299, "tt_hot": 0.190,
+    "ss_cold": 0.299, "ss": 0.285, "ss_hot": 0.195,
+    "ff_cold": 0.299, "ff": 0.285, "ff_hot": 0.195,
 }
 
 # A second simulation of the tied p-well: one bare nFET a finger, each with an equal share of the
@@ -85,7 +85,10 @@ def test_segment_by_hand(leakage):
     # the kit's res_xhigh_po at low passives: 1700 ohm a square and heads at 0.875 times 188.2 / (w + 1.41)
     length = catalogue.BODY_BIAS.model_length
     width = catalogue.BODY_BIAS.um["width"] - 0.056 - 0.0672 * (0.69 - catalogue.BODY_BIAS.um["width"])
-    expected = 1700 * (length - 0.0592) / width + 2 * 0.875 * 188.2 / (width + 1.41)
+    at_tnom = 1700 * (length - 0.0592) / width + 2 * 0.875 * 188.2 / (width + 1.41)
+
+    # take it to 80 C by the card: tc1 of -1.47e-3 less 5e-7 per ohm of sheet, tc2 of 2.7e-6, tnom of 25 C
+    expected = at_tnom * (1 + (-1.47e-3 - 5e-7 * 1700) * 55 + 2.7e-6 * 55**2)
     print(f"one segment at ff_hot: {leakage.segment:.1f} ohm simulated, {expected:.1f} ohm by hand")
     assert leakage.segment == pytest.approx(expected, rel=0.005)
 

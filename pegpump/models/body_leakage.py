@@ -245,6 +245,9 @@ def report(leakage):
         f"The swept junction current is {low / BLOCK * 1e9:.3f} nA per um at a p-well of {SURVEY_VIN:g} V and "
         f"{high / BLOCK * 1e9:.1f} nA per um at {VIN:g} V, {high / low:.0f} times more.",
         "",
+        "ngspice drops the kit's temperature coefficients of `res_xhigh_po`, and every run here puts them back "
+        "(`pegpump.tech.sky130.resistor_correction`).",
+        "",
         f"Feed resistance that keeps the p-well current below {LIMIT * 1e9:g} nA:",
         "",
         "| Figure | Value |",
@@ -252,7 +255,7 @@ def report(leakage):
         f"| p-well voltage V* where the swept current reaches the limit | {leakage.crossing:.4f} V |",
         f"| R = ({VIN:g} V - V*) / limit, for {BLOCK:,.0f} um | {leakage.resistance / 1e6:.3f} MOhm |",
         f"| R times nFET width | {leakage.resistance * BLOCK / 1e6:,.0f} MOhm um |",
-        f"| one segment at {CORNER} | {leakage.segment / 1e3:.2f} kOhm |",
+        f"| one segment at {CORNER}, with the kit's temperature coefficients | {leakage.segment / 1e3:.2f} kOhm |",
         f"| segments for {BLOCK:,.0f} um | {leakage.segments} |",
         "",
         f"P-well voltage through `{resistor.name}` at VIN {SURVEY_VIN:g} V:",

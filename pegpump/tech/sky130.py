@@ -1,5 +1,6 @@
 """SKY130 kit facts"""
 
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -155,6 +156,17 @@ RESISTOR = {
     "widths": (0.35, 0.69, 1.41, 2.85, 5.73),
 }
 
+# Temperature coefficients of the res_xhigh_po body, from the kit's model card (models_resistors.spice).
+# The card's tc1 is tc1 plus tc1_per_ohm times the sheet resistance, the kit parameter named by
+# sheet, so it is -2.47e-3 at the typical 2,000 ohm and -2.32e-3 at the low corner's 1,700 ohm.
+RESISTOR_TEMPERATURE = {
+    "tc1": -1.47e-3,
+    "tc1_per_ohm": -5e-7,
+    "tc2": 2.7e-6,
+    "tnom": 25.0,
+    "sheet": "sw_sky130_fd_pr__res_xhigh_po_rs",
+}
+
 # MIM capacitor rules capm.1 to capm.5 and capm.2b, capm.11
 CAPM = {
     "width": 1.0,
@@ -245,3 +257,47 @@ def _section(library, name):
             yield f".include {library.parent / words[1]}"
         elif line.startswith("."):
             yield line
+
+
+def resistor_factor(temperature, sheet):
+    """The res_xhigh_po body at `temperature`, C, over its value at the card's tnom, by the kit's coefficients.
+
+    `sheet` is the sheet resistance, ohm, that the card's tc1 depends on.
+    """
+    if not (math.isfinite(temperature) and math.isfinite(sheet)):
+        raise ValueError(f"resistor temperature: {temperature!r} C or a sheet of {sheet!r} ohm is not a number")
+    if not sheet > 0:
+        raise ValueError(f"resistor temperature: a sheet resistance of {sheet:g} ohm")
+    card = RESISTOR_TEMPERATURE
+    tc1 = card["tc1"] + card["tc1_per_ohm"] * sheet
+    rise = temperature - card["tnom"]
+    return 1 + tc1 * rise + card["tc2"] * rise * rise
+
+
+def resistor_correction():
+    """Subcircuits that put the kit's temperature coefficients back into res_xhigh_po.
+
+    The kit writes the resistor's body as an expression of its own voltage. ngspice turns such a
+    resistor into a behavioural source and drops the coefficients of its model card, so the body
+    has the same value at every temperature. Each subcircuit here takes the name of one of the
+    kit's fixed-width resistors and places the kit's resistor behind a voltage source that adds
+    the card's change with temperature, so the pair passes the current of the body at the run's
+    temperature. ngspice keeps the first definition of a subcircuit and ignores the kit's later
+    one, so these lines must come before the models. The heads, about 0.15% of a 20 um segment,
+    take this factor on top of the coefficient of their own that ngspice already applies.
+    """
+    card = RESISTOR_TEMPERATURE
+    device = DEVICES["res_xhigh_po"].model
+    tc1 = f"({card['tc1']:g} + {card['tc1_per_ohm']:g} * {{{card['sheet']}}})"
+    rise = f"(temper - {card['tnom']:g})"
+    change = f"{tc1} * {rise} + {card['tc2']:g} * {rise} * {rise}"
+    lines = ["* res_xhigh_po with the kit's temperature coefficients put back (pegpump.tech.sky130)"]
+    for width in RESISTOR["widths"]:
+        name = f"{device}_{width:.2f}".replace(".", "p")
+        lines += [
+            f".subckt {name} r0 r1 sub mult=1 l=1",
+            f"etemperature r0 body vol='({change}) * v(body, r1)'",
+            f"xbody body r1 sub {device} l={{l}} w={width:g} mult={{mult}}",
+            ".ends",
+        ]
+    return lines

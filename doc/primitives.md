@@ -70,7 +70,45 @@ In the booster, DNW sits at VIN, so the p-well junction to the deep n-well is ne
 
 Each segment is the kit's subcircuit for its width, such as `sky130_fd_pr__res_xhigh_po_0p35`. Its length is the body and the resistor marker's 0.08 um reach into each head, which is the length that Magic extracts.
 
-The feed must hold the p-well's junction current at the fast corner and 80 C, where a p-well tied to VIN draws microamps. The body-bias leakage run (`make leakage`) finds that a p-well with 1,000 um of nFET needs at least 2.674 MOhm to stay below 100 nA at VIN 0.5 V, an R times width of 2,674 MOhm um. A smaller p-well needs proportionally more. The catalogue's `body_bias` holds 22 segments of 0.35 um by 20 um, the count that the run asks for at 1,000 um. The design review table, finding 10, gives the run's figures at every corner.
+### Sizing the feed
+
+The feed must hold the p-well's junction current at the fast corner and 80 C, where a p-well tied to VIN draws microamps. The body-bias leakage run (`make leakage`, which writes `build/leakage/body_leakage.md`) places 50 `inverter_isolated` cells, 1,000 um of nFET on one p-well, at ff, 80 C and low passives. VIN, VDD and the deep n-well sit at 0.5 V, and the input at whichever of 0 V and VIN draws more. These are its figures.
+
+| Figure at ff, 80 C and VIN 0.5 V | Value |
+|---|---|
+| p-well current when tied to VIN | 89.31 uA |
+| p-well voltage at which the current reaches 100 nA | 0.2326 V |
+| least feed for 1,000 um of nFET | 2.674 MOhm |
+| one segment of 0.35 um by 20 um | 111.11 kOhm |
+| segments that reach the least feed | 25 |
+| p-well current through the catalogue's `body_bias` | 96.7 nA |
+| p-well voltage through it | 0.231 V |
+
+The least feed times the nFET width, 2,674 MOhm um, stays the same for any p-well, so a smaller p-well needs a proportionally larger feed. The catalogue's `body_bias` holds the 25 segments that the run asks for at 1,000 um.
+
+The same run feeds the block through `body_bias` at VIN 0.30 V at every locked corner. The forward bias holds when cold and limits itself when hot.
+
+| Corner | P-well voltage | P-well current |
+|---|---|---|
+| tt | 0.283 V | 4.66 nA |
+| tt_cold | 0.299 V | 0.16 nA |
+| tt_hot | 0.190 V | 33.9 nA |
+| ss_cold | 0.299 V | 0.16 nA |
+| ss | 0.285 V | 4.91 nA |
+| ss_hot | 0.195 V | 37.9 nA |
+| ff_cold | 0.299 V | 0.16 nA |
+| ff | 0.285 V | 4.88 nA |
+| ff_hot | 0.195 V | 37.7 nA |
+
+At -20 C most of the current is ngspice's minimum conductance of 1 pS across each junction rather than junction current, so read it as an upper bound.
+
+### Temperature
+
+The kit's model card gives the resistor's body a first-order coefficient of -1.47e-3 less 5e-7 per ohm of sheet resistance, a second-order coefficient of 2.7e-6 and a reference of 25 C. ngspice drops both coefficients, because the kit writes the body as an expression of its own voltage, so it gives a segment the same value at every temperature. Every run that pegpump starts puts the coefficients back. `pegpump.tech.sky130.resistor_correction` writes the subcircuits that do it, ahead of the models, and its description explains how they work.
+
+At the typical sheet resistance of 2,000 ohm the first-order coefficient is -2.47e-3, not the -1.47e-3 that the booster architecture (section Device choices) takes from the card. A segment is therefore 0.872 of its 25 C value at 80 C and 1.117 times it at -20 C, and at the low corner's 1,700 ohm it is 0.881 of it at 80 C. The tests hold a simulated segment to these hand figures within 0.1%.
+
+Runs that signoff makes don't get the correction, because signoff writes the kit's models ahead of any file that the project includes and ngspice keeps the first definition of a subcircuit. No bench that signoff runs places `body_bias` yet. Until one puts the coefficients back, its figures at -20 C and 80 C take the resistor at its 25 C value.
 
 ## Views and checks
 
