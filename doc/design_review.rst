@@ -2,7 +2,7 @@ Design review table
 ===================
 
 This table tracks the findings 0 to 10 of the design review of the booster
-plan. For each finding you can see how the design fails without the fix,
+plan and the cases of its second and third reviews. For each finding you can see how the design fails without the fix,
 how serious the failure is, what the plan changed, and which test or run
 must show that the fix works. The design and its numbers are set out in the
 booster architecture. Every number in the findings table is the plan's,
@@ -37,9 +37,10 @@ one, the native diodes are characterised at the nine locked corners, and
 the Dickson model predicts the pump from the diode table. Each is held to a
 second simulation. The rival-pump study has run both pumps with ideal
 clocks at the nine corners. The inverter is characterised at the same corners,
-and the body-bias leakage run sizes the p-well's feed. No bench of the
-booster, oscillator or buffer exists, so no row below is closed by a result
-on the booster.
+and the body-bias leakage run sizes the p-well's feed. Every ngspice run
+that pegpump starts puts back the body-bias resistor's temperature
+coefficients, which ngspice drops. No bench of the booster, oscillator or
+buffer exists, so no row below is closed by a result on the booster.
 
 Parts of the work
 -----------------
@@ -60,9 +61,18 @@ passes.
    * - primitives
      - the inverter, the dnw ring, the body-bias resistor, the LEF views
        and the body-bias leakage run, which are built
+   * - review repairs
+     - the body-bias resistor's temperature coefficients and its new size,
+       the third review's cases in this table, and the places of the tests'
+       inputs and the layout checks, which are built
+   * - Dickson model at every corner
+     - the Dickson model away from tt with the clock's swing, edges and dead
+       time as inputs, and the clock floor at each corner
+   * - clock chain
+     - the oscillator, the non-overlap generator and the clock buffers,
+       sized at every corner, and the hand model of the ring's frequency
    * - the booster
-     - the oscillator, the non-overlap generator, the clock buffers, the
-       booster layout and the timed start-up
+     - the booster layout and the timed start-up
    * - benches
      - the steady, start-up, oscillator-start and Monte Carlo benches and
        the planted faults native_to_lvt and mis_size
@@ -144,12 +154,13 @@ Findings
      - medium
      - A measurement row gives VOUT at 500 kOhm at tt. The model predicts
        the clock from a hand model of the ring and holds the bench's
-       ``f_clk_hz`` to it within a factor of 1.5.
+       ``f_clk_hz`` to it within a factor of 1.5, which case 18 of the
+       third review narrows to 1.3.
      - The cross-check tests show that a missing load fails and a halved
        clock is flagged. The Dickson model exists, and its own test flags a
        halved clock against the second simulation of the pump. The
-       cross-check needs the hand model of the ring and the 500 kOhm row of
-       the benches, and neither is built yet.
+       cross-check needs the hand model of the ring from the clock chain and
+       the 500 kOhm row of the benches, and neither is built yet.
    * - 7 One diode drop hides a lost stage
      - The diode drop changes along the chain, so a single drop for all
        stages errs by more than a lost stage moves the output.
@@ -190,23 +201,15 @@ Findings
      - The leakage run (``make leakage``, which writes the body-bias leakage
        report) stands in for the booster, which is not built yet. It runs
        ``inverter_isolated`` with its drawn junction areas at ff, 80 C and low
-       passives, with VIN, VDD and deep n-well at 0.5 V and the input at
-       whichever of 0 V and VIN draws more, as a block of 50 inverters with
-       1,000 um of nFET on one p-well. Tied to VIN, the p-well draws 89.31 uA.
-       The swept junction current is 0.555 nA per um at 0.3 V and 161 times
-       more at 0.5 V, close to the plan's figures. The p-well reaches the limit
-       of 100 nA per 1,000 um at 0.2326 V, so its feed must be at least
-       2.674 MOhm for 1,000 um, an R times width of 2,674 MOhm um. At ff and
-       80 C that is 22 segments of 0.35 um by 20 um, which is what the
-       catalogue's ``body_bias`` now holds. Fed through it, the block draws
-       96.8 nA with the p-well at 0.231 V. At VIN 0.30 V the same resistor
-       leaves the p-well at 0.299 V to 0.300 V at -20 C, 0.284 V to 0.286 V at
-       27 C and 0.190 V to 0.195 V at 80 C, so the forward bias holds when cold
-       and limits itself when hot. ``tests/test_body_leakage.py`` reruns the
-       case at ff and 80 C and holds it to these figures. A smaller p-well
-       needs a larger feed, by the same R times width. The p-well current
-       printed by the steady bench belongs to the benches and is not built
-       yet.
+       passives, with VIN at 0.5 V, as a block of 1,000 um of nFET on one
+       p-well, and sizes the feed that keeps the p-well current below
+       100 nA. The catalogue's ``body_bias`` holds the 25 segments it asks
+       for, with the resistor's temperature coefficients put back (case 20
+       of the third review). The primitives guide (section Body-bias
+       resistor) gives the run's figures, and the p-well voltage at VIN
+       0.30 V at every corner. ``tests/test_body_leakage.py`` reruns the case
+       and holds it to those figures. The p-well current printed by the
+       steady bench belongs to the benches and is not built yet.
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -245,7 +248,7 @@ part will be built.
        half period at ss and 27 C.
      - Each buffer stage is about twice the last, with stages added to keep
        the final size and polarity.
-     - the clock buffer, in the booster
+     - the clock buffer, in the clock chain
    * - No stated maximum of VOUT
      - Every VOUT row has only a minimum, so a load on the rail sees far
        more than 1 V at VIN 0.50 V without any row failing.
@@ -253,3 +256,83 @@ part will be built.
        datasheet's port table states it as the voltage that every load must
        withstand.
      - the datasheet, after the benches
+
+Cases from the third review of the plan
+---------------------------------------
+
+A third review read the plan's per-corner clock figures, the body-bias
+resistor's temperature correction and the cross-check at every corner
+against the specification, with no simulation, and a measurement at the
+same review gave case 20. The part that covers each case is named, and a
+case whose test is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 26 28
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - 15 One clock floor for every hot corner
+     - The hot corners need very different clocks for VOUT at a swing of
+       95%, so a single floor set for ss_hot drives ff_hot to a clock that
+       passes the supply-current row.
+     - The clock chain is sized against a floor at each corner, from a study
+       of VOUT and start-up against the clock at the swing that the buffers
+       deliver.
+     - The clock floor at each corner comes with the Dickson model at every
+       corner, and the clock chain's sizing gives the clock at every corner
+       against it. Neither is built yet.
+   * - 16 No clock target at ss and 27 C
+     - With a taper of four the clock at ss is too slow for the output to
+       reach 1.0 V within 2 ms, even at full swing.
+     - The same per-corner floor includes start-up, at ss, sf and fs at
+       27 C as well.
+     - The floor comes with the Dickson model at every corner, then the
+       clock chain's sizing report gives the clock at those corners, and the
+       start-up row runs in CI with the benches. None is built yet.
+   * - 17 Cross-check tolerances set on ideal clocks
+     - Slow edges and a swing of 95% cost more than the model's agreement
+       with ideal clocks, and the booster's clock lies outside the range the
+       model was held to.
+     - The model takes the bench's frequency, swing, edge time and dead
+       time, and each corner's tolerance comes from a schematic booster run
+       at that corner's clock.
+     - The Dickson model held to a pump run with slow edges and reduced
+       swing, and second simulations across the booster's clock range, come
+       with the Dickson model at every corner. Not built yet.
+   * - 18 A clock window of 1.5 passes a halved clock
+     - A ring model that reads 0.7 of the true clock leaves both the clean
+       bench and a halved clock inside a window of 1.5.
+     - The ring model holds ``f_clk_hz`` within a factor of 1.3 at every
+       judged corner, and the Dickson model uses the measured clock.
+     - A ring-model test in which a halved clock falls outside the window at
+       each judged corner comes with the clock chain. Not built yet.
+   * - 19 Hot presets outside the settling test
+     - The model reads high at the hot corners, and at ff_hot the output
+       settles so slowly that a run preset high can still read high when
+       the window cap is reached.
+     - The settling test is repeated at ff_hot with presets at the model's
+       largest miss above and below, and the hot corners are preset from
+       below.
+     - The settling test at ff_hot comes with the steady bench, in the
+       benches. Not built yet.
+   * - 20 The resistor's temperature coefficient is lost
+     - ngspice gives ``res_xhigh_po`` the same value at every temperature,
+       so the leakage run took the body-bias feed at ff and 80 C as larger
+       than it is and sized it too small.
+     - Every ngspice run that pegpump starts puts the kit's coefficients
+       back, and ``body_bias`` was re-sized from the corrected leakage run,
+       from 22 to 25 segments. The kit's first-order coefficient is
+       -2.47e-3 at the typical sheet resistance, not the plan's -1.47e-3,
+       because the card adds a term in the sheet resistance.
+     - ``tests/test_resistor_temperature.py`` holds a simulated segment to
+       a hand calculation from the kit's card at -20 C and 80 C within
+       0.1%, a tolerance that a coefficient of the wrong sign falls well
+       outside, and checks that the card still reads as the project
+       assumes. The leakage run (``make leakage``) and
+       ``tests/test_body_leakage.py`` size and hold the resistor with the
+       correction in place. Runs that signoff makes don't get the
+       correction yet, as the primitives guide (section Body-bias resistor)
+       explains.
