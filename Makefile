@@ -43,15 +43,15 @@ test: unit signoff
 
 # check the pump's guard ring on the built GDS
 check-guard: $(INSTALLED)
-	$(PYTHON) -m pegpump.guard build/gds/dickson_pump.gds dickson_pump
+	$(PYTHON) -m pegpump.checks.guard_ring build/gds/dickson_pump.gds dickson_pump
 
 # read every cell's GDS, LEF and SPICE back and compare their ports and size
 check-views: views
-	$(PYTHON) -m pegpump.views --build build
+	$(PYTHON) -m pegpump.checks.view_readback --build build
 
 # check the lone rings' labels, nets and taps in place of their LVS
 check-rings: views
-	$(PYTHON) -m pegpump.rings --build build
+	$(PYTHON) -m pegpump.checks.lone_rings --build build
 
 # simulate the rival pump against the signed-off one with ideal clocks, outside CI
 study: $(INSTALLED)

@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 from pegpump import catalogue
-from pegpump.guard import check
+from pegpump.checks.guard_ring import check
 from pegpump.tech.sky130 import LAYERS
 
 
@@ -53,7 +53,7 @@ DEVICES = gate(2.0, 3.0) + gate(4.0, 3.0) + plate(6.0, 2.0)
 def run(path, cell="top"):
     """Check a file through the command line; returns the exit code and output."""
     environment = dict(os.environ, PYTHONPATH=os.getcwd())
-    done = subprocess.run([sys.executable, "-m", "pegpump.guard", str(path), cell], capture_output=True, text=True, env=environment)
+    done = subprocess.run([sys.executable, "-m", "pegpump.checks.guard_ring", str(path), cell], capture_output=True, text=True, env=environment)
     return done.returncode, done.stdout + done.stderr
 
 

@@ -7,8 +7,8 @@ import pytest
 
 from pegpump import catalogue
 from pegpump.cells.mim_array import TAB
+from pegpump.checks.view_readback import read_lef
 from pegpump.tech import sky130
-from pegpump.views import read_lef
 
 STAGE = catalogue.STAGE
 

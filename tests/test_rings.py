@@ -10,8 +10,9 @@ import pytest
 
 import check_runs
 
-from pegpump import builder, catalogue, rings
-from pegpump.rings import check, main
+from pegpump import builder, catalogue
+from pegpump.checks import lone_rings
+from pegpump.checks.lone_rings import check, main
 from pegpump.tech.sky130 import LAYERS
 
 RING, N_RING, DNW_RING = catalogue.RING, catalogue.N_RING, catalogue.DNW_RING
@@ -22,7 +23,7 @@ def clean(tmp_path_factory):
     """The clean GDS of every lone ring, built once."""
     out = tmp_path_factory.mktemp("rings")
     print(f"building the lone rings' views into {out}")
-    for cell in rings.rings():
+    for cell in lone_rings.rings():
         builder.build(cell, out)
     return out
 
@@ -73,23 +74,23 @@ def label(top, layout, text):
 
 
 def test_clean_rings_pass(build):
-    for cell in rings.rings():
+    for cell in lone_rings.rings():
         assert check(cell, build) == [], cell.name
     code, lines = run(build)
-    total = len(rings.rings())
+    total = len(lone_rings.rings())
     assert code == 0
-    assert lines == [f"check-rings: {cell.name}: PASS" for cell in rings.rings()] + [f"check-rings: PASS, all {total} rings"]
+    assert lines == [f"check-rings: {cell.name}: PASS" for cell in lone_rings.rings()] + [f"check-rings: PASS, all {total} rings"]
 
     # run it as a command too
-    print("running python -m pegpump.rings on the clean rings")
+    print("running python -m pegpump.checks.lone_rings on the clean rings")
     environment = dict(os.environ, PYTHONPATH=os.getcwd())
-    done = subprocess.run([sys.executable, "-m", "pegpump.rings", "--build", str(build)], capture_output=True, text=True, env=environment)
+    done = subprocess.run([sys.executable, "-m", "pegpump.checks.lone_rings", "--build", str(build)], capture_output=True, text=True, env=environment)
     print(done.stdout + done.stderr)
     assert done.returncode == 0 and done.stdout.strip().splitlines()[-1] == f"check-rings: PASS, all {total} rings"
 
 
 def test_catalogue_rings():
-    names = [cell.name for cell in rings.rings()]
+    names = [cell.name for cell in lone_rings.rings()]
     print("rings in the catalogue:", ", ".join(names))
     assert names == ["tap_ring", "tap_ring_n", "dnw_ring"]
 
@@ -206,8 +207,8 @@ def test_crash_fails(build, monkeypatch):
     def crash(layout, top):
         raise RuntimeError("extraction broke")
 
-    monkeypatch.setattr(rings, "Extraction", crash)
+    monkeypatch.setattr(lone_rings, "Extraction", crash)
     code, lines = run(build)
     assert code == 1
     assert all("the check stopped on RuntimeError: extraction broke" in line for line in lines[:-1])
-    assert lines[-1] == f"check-rings: FAIL, {len(lines) - 1} of {len(lines) - 1} rings: " + ", ".join(cell.name for cell in rings.rings())
+    assert lines[-1] == f"check-rings: FAIL, {len(lines) - 1} of {len(lines) - 1} rings: " + ", ".join(cell.name for cell in lone_rings.rings())

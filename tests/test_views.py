@@ -11,8 +11,8 @@ import pytest
 import check_runs
 
 from pegpump import catalogue
+from pegpump.checks.view_readback import check, main
 from pegpump.tech import sky130
-from pegpump.views import check, main
 
 STAGE = catalogue.STAGE
 
@@ -53,9 +53,9 @@ def test_clean_catalogue_passes(build):
     assert lines == [f"check-views: {cell.name}: PASS" for cell in catalogue.CELLS] + [f"check-views: PASS, all {len(catalogue.CELLS)} cells"]
 
     # run it as a command too
-    print("running python -m pegpump.views on the clean views")
+    print("running python -m pegpump.checks.view_readback on the clean views")
     environment = dict(os.environ, PYTHONPATH=os.getcwd())
-    done = subprocess.run([sys.executable, "-m", "pegpump.views", "--build", str(build)], capture_output=True, text=True, env=environment)
+    done = subprocess.run([sys.executable, "-m", "pegpump.checks.view_readback", "--build", str(build)], capture_output=True, text=True, env=environment)
     print(done.stdout + done.stderr)
     assert done.returncode == 0 and done.stdout.strip().splitlines()[-1].startswith("check-views: PASS")
 

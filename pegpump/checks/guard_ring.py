@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .tech.sky130 import LAYERS
+from ..tech.sky130 import LAYERS
 
 # Every GDS stream opens with a HEADER record of six bytes
 GDS_HEADER = b"\x00\x06\x00\x02"

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import catalogue
-from .guard import read as read_gds
-from .tech import sky130
+from .. import catalogue
+from ..tech import sky130
+from .guard_ring import read as read_gds
 
 # Metal of each pin purpose
 PIN_LAYERS = {sky130.LAYERS[metal + "_pin"]: metal for metal in sky130.LEF_LAYERS}

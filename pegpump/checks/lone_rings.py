@@ -6,11 +6,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import catalogue
-from .cells import DnwRing, TapRing
-from .guard import read
-from .tech.sky130 import LAYERS
-from .views import check_each
+from .. import catalogue
+from ..cells import DnwRing, TapRing
+from ..tech.sky130 import LAYERS
+from .guard_ring import read
+from .view_readback import check_each
 
 # Drawn layers that the extraction reads
 DRAWN = ("tap", "psdm", "nsdm", "licon", "li", "mcon", "met1", "nwell", "dnwell")
