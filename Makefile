@@ -42,7 +42,7 @@ unit: $(INSTALLED)
 test: unit signoff
 
 # check the pump's guard ring on the built GDS
-check-guard: $(INSTALLED)
+check-guard: views
 	$(PYTHON) -m pegpump.checks.guard_ring build/gds/dickson_pump.gds dickson_pump
 
 # read every cell's GDS, LEF and SPICE back and compare their ports and size
