@@ -1,7 +1,6 @@
 """Resistor temperature correction tests"""
 
 import dataclasses
-import math
 import re
 from pathlib import Path
 
@@ -34,21 +33,6 @@ def segment_at(corner_name, temperature, folder):
     corner = dataclasses.replace(corners.named(corner_name), temperature=temperature)
     result = spice.run(DECK, folder / f"{corner_name}_{temperature:g}", corner, files=[segment], expect=["segment_ohm"])
     return result.figures["segment_ohm"]
-
-
-def test_factor_by_hand():
-    for (corner, temperature), expected in HAND.items():
-        factor = sky130.resistor_factor(temperature, SHEET[corner])
-        print(f"{corner} at {temperature:g} C: factor {factor:.6f}, by hand {expected:.6f}")
-        assert factor == pytest.approx(expected, rel=1e-12)
-    assert sky130.resistor_factor(sky130.RESISTOR_TEMPERATURE["tnom"], 2000.0) == 1.0
-
-
-def test_factor_refuses_garbled_input():
-    print("a temperature or sheet that is not a number, or a sheet of zero or less, fails")
-    for temperature, sheet in ((math.nan, 2000.0), (80.0, math.inf), (80.0, 0.0), (80.0, -2000.0)):
-        with pytest.raises(ValueError, match="resistor temperature"):
-            sky130.resistor_factor(temperature, sheet)
 
 
 def test_tolerance_catches_a_flipped_sign():

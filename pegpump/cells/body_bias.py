@@ -107,7 +107,7 @@ class BodyBias(Cell):
     @property
     def model(self):
         """The kit's subcircuit for this width, such as sky130_fd_pr__res_xhigh_po_0p35."""
-        return f"{self.tech.DEVICES['res_xhigh_po'].model}_{self.um['width']:.2f}".replace(".", "p")
+        return self.tech.resistor_model(self.um["width"])
 
     @property
     def model_length(self):

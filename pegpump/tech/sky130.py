@@ -1,6 +1,5 @@
 """SKY130 kit facts"""
 
-import math
 import os
 import re
 from dataclasses import dataclass
@@ -259,19 +258,9 @@ def _section(library, name):
             yield line
 
 
-def resistor_factor(temperature, sheet):
-    """The res_xhigh_po body at `temperature`, C, over its value at the card's tnom, by the kit's coefficients.
-
-    `sheet` is the sheet resistance, ohm, that the card's tc1 depends on.
-    """
-    if not (math.isfinite(temperature) and math.isfinite(sheet)):
-        raise ValueError(f"resistor temperature: {temperature!r} C or a sheet of {sheet!r} ohm is not a number")
-    if not sheet > 0:
-        raise ValueError(f"resistor temperature: a sheet resistance of {sheet:g} ohm")
-    card = RESISTOR_TEMPERATURE
-    tc1 = card["tc1"] + card["tc1_per_ohm"] * sheet
-    rise = temperature - card["tnom"]
-    return 1 + tc1 * rise + card["tc2"] * rise * rise
+def resistor_model(width):
+    """The kit's fixed-width res_xhigh_po subcircuit, such as sky130_fd_pr__res_xhigh_po_0p35."""
+    return f"{DEVICES['res_xhigh_po'].model}_{width:.2f}".replace(".", "p")
 
 
 def resistor_correction():
@@ -287,17 +276,15 @@ def resistor_correction():
     take this factor on top of the coefficient of their own that ngspice already applies.
     """
     card = RESISTOR_TEMPERATURE
-    device = DEVICES["res_xhigh_po"].model
     tc1 = f"({card['tc1']:g} + {card['tc1_per_ohm']:g} * {{{card['sheet']}}})"
     rise = f"(temper - {card['tnom']:g})"
     change = f"{tc1} * {rise} + {card['tc2']:g} * {rise} * {rise}"
     lines = ["* res_xhigh_po with the kit's temperature coefficients put back (pegpump.tech.sky130)"]
     for width in RESISTOR["widths"]:
-        name = f"{device}_{width:.2f}".replace(".", "p")
         lines += [
-            f".subckt {name} r0 r1 sub mult=1 l=1",
+            f".subckt {resistor_model(width)} r0 r1 sub mult=1 l=1",
             f"etemperature r0 body vol='({change}) * v(body, r1)'",
-            f"xbody body r1 sub {device} l={{l}} w={width:g} mult={{mult}}",
+            f"xbody body r1 sub {DEVICES['res_xhigh_po'].model} l={{l}} w={width:g} mult={{mult}}",
             ".ends",
         ]
     return lines
