@@ -1,11 +1,13 @@
-"""Locked corners"""
+"""Locked and project corners"""
 
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-# The locked specification, at the top of a pegpump checkout
-LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "booster.limits.toml"
+# The locked specification and the project's sign-off configuration, at the top of a pegpump checkout
+SIGNOFF = Path(__file__).resolve().parents[1] / "signoff"
+LIMITS = SIGNOFF / "booster.limits.toml"
+CONFIG = SIGNOFF / "booster.toml"
 
 # MIM model corner of each passive corner
 MIM_CORNER = {"typ": "tt", "low": "low"}
@@ -29,8 +31,8 @@ class Corner:
         return MIM_CORNER[self.passives]
 
 
-def locked(path=LIMITS):
-    """The corners of the locked specification, in its order."""
+def read(path):
+    """The `[[corner]]` entries of one TOML file, in its order; a missing or garbled file raises ValueError."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"corners: no specification at {path}")
@@ -52,9 +54,27 @@ def locked(path=LIMITS):
     return corners
 
 
-def named(name, path=LIMITS):
-    """One locked corner by name."""
-    for corner in locked(path):
+def locked(path=LIMITS):
+    """The corners of the locked specification, in its order."""
+    return read(path)
+
+
+def project(path=CONFIG, limits=LIMITS):
+    """The locked corners, then the project's own corners from its sign-off configuration."""
+    corners = locked(limits) + read(path)
+
+    # refuse a name given twice
+    seen = set()
+    for corner in corners:
+        if corner.name in seen:
+            raise ValueError(f"corners: {corner.name} is named twice in {limits} and {path}")
+        seen.add(corner.name)
+    return corners
+
+
+def named(name, path=CONFIG):
+    """One project corner by name."""
+    for corner in project(path):
         if corner.name == name:
             return corner
-    raise ValueError(f"corner: no locked corner named {name!r}")
+    raise ValueError(f"corner: no corner named {name!r}")
