@@ -43,10 +43,12 @@ def curves():
     return diode_table.read(TABLES / f"{catalogue.PUMP_DIODE.name}.csv")
 
 
-def test_every_corner_and_cathode(curves):
-    names = [corner.name for corner in corners.locked()]
-    print(f"the pump diode's table holds {sorted(curves)}")
-    assert sorted(curves) == sorted(names)
+@pytest.mark.parametrize("cell", [catalogue.PUMP_DIODE, catalogue.RIVAL_DIODE], ids=lambda cell: cell.name)
+def test_every_corner_and_cathode(cell):
+    curves = diode_table.read(TABLES / f"{cell.name}.csv")
+    names = [corner.name for corner in corners.project()]
+    print(f"the {cell.name} table holds {list(curves)}")
+    assert list(curves) == names
     for curve in curves.values():
         assert list(curve.cathodes) == diode_table.CATHODES
 

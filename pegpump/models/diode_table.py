@@ -49,7 +49,7 @@ def dut(cell):
     return f".subckt dut anode cathode body\nx1 anode cathode body {cell.name}\n.ends\n"
 
 
-def jobs(cell, spice_view, out, locked):
+def jobs(cell, spice_view, out, every_corner):
     """One run of the bench for each corner."""
     folder = Path(out) / "runs" / cell.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -63,7 +63,7 @@ def jobs(cell, spice_view, out, locked):
             files={"diode.spice": spice_view, "dut.spice": wrapper},
             expect=["points"],
         )
-        for corner in locked
+        for corner in every_corner
     ]
 
 
@@ -153,16 +153,16 @@ def text(cell, rows_by_corner):
 
 
 def characterise(cells, spice_folder, out, workers=None):
-    """Run the bench for each cell at every locked corner and write each cell's table; returns the paths."""
-    locked = corners.locked()
+    """Run the bench for each cell at every project corner and write each cell's table; returns the paths."""
+    every_corner = corners.project()
     out = Path(out)
-    every = {cell.name: jobs(cell, Path(spice_folder) / f"{cell.name}.spice", out, locked) for cell in cells}
+    every = {cell.name: jobs(cell, Path(spice_folder) / f"{cell.name}.spice", out, every_corner) for cell in cells}
     flat = [job for cell_jobs in every.values() for job in cell_jobs]
     print(f"diode_table: {len(flat)} runs of {DECK.name} on {workers or 'all'} workers")
     results = iter(spice.run_all(flat, workers))
     paths = []
     for cell in cells:
-        rows = {corner.name: reduce(next(results)) for corner in locked}
+        rows = {corner.name: reduce(next(results)) for corner in every_corner}
         path = out / f"{cell.name}.csv"
         path.write_text(text(cell, rows))
         print(f"diode_table: wrote {path}")
@@ -277,7 +277,7 @@ def read(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Characterise the native diodes at every locked corner.")
+    parser = argparse.ArgumentParser(description="Characterise the native diodes at every project corner.")
     parser.add_argument("--spice", default="build/spice", help="folder of the cells' SPICE views (default build/spice)")
     parser.add_argument("--out", default="build/characterisation", help="folder for the tables and runs")
     parser.add_argument("--workers", type=int, help="ngspice runs side by side (default: every core)")
