@@ -24,13 +24,24 @@ The second simulation is `benches/pv_cell.sp`, a DC sweep of the subcircuit in 0
 
 ## Native diode table
 
-`benches/native_diode.sp` sweeps a diode cell's anode from 0.6 V below to 1.2 V above its cathode in 2 mV steps, with the cathode from 0.1 V to 3 V and the body at 0 V. It also drives each terminal at 100 kHz to give its capacitance. `python -m pegpump.models.diode_table` runs it for `native_diode_05v0` and `native_diode_03v3` at the nine locked corners, one ngspice run a corner, and reduces each sweep to a table. `make models` runs it as part of `make`.
+`benches/native_diode.sp` sweeps a diode cell's anode from 0.6 V below to 1.2 V above its cathode in 2 mV steps, with the cathode from 0.1 V to 3 V and the body at 0 V. It also drives each terminal at 100 kHz to give its capacitance. `python -m pegpump.models.diode_table` runs it for `native_diode_05v0` and `native_diode_03v3` at every project corner, one ngspice run a corner, and reduces each sweep to a table. `make models` runs it as part of `make`.
 
-Each table is a committed view, `views/characterisation/native_diode_05v0.csv` and `views/characterisation/native_diode_03v3.csv`. A row holds one corner at one cathode voltage.
+The project corners are the nine locked corners of the specification and six skewed corners that take the kit's sf and fs sections. The skewed corners are the project's own. The sign-off configuration `signoff/booster.toml` defines them, and the locked specification does not name them. Their passives follow the locked extremes, whose low passives are the worse side for the pump's stage capacitors. Call `pegpump.corners.project()` for every project corner in the tables' order, or `pegpump.corners.locked()` for the locked ones alone. The inverter table and the rival-pump study stay at the locked corners.
+
+| Corner | Process | Temperature | Passives |
+|---|---|---|---|
+| `sf_cold` | sf | -20 C | low |
+| `sf` | sf | 27 C | low |
+| `sf_hot` | sf | 80 C | low |
+| `fs_cold` | fs | -20 C | low |
+| `fs` | fs | 27 C | low |
+| `fs_hot` | fs | 80 C | low |
+
+Each table is a committed view, `views/characterisation/native_diode_05v0.csv` and `views/characterisation/native_diode_03v3.csv`. A row holds one corner at one cathode voltage, and the locked corners come first.
 
 | Column | Meaning |
 |---|---|
-| `corner`, `cathode_v` | the locked corner and the cathode voltage, 0.1 V to 2 V in 0.1 V steps, then 2.25 V to 3 V |
+| `corner`, `cathode_v` | the corner and the cathode voltage, 0.1 V to 2 V in 0.1 V steps, then 2.25 V to 3 V |
 | `anode_capacitance_f`, `cathode_capacitance_f` | each terminal's capacitance with both at the cathode voltage and the other terminal held |
 | `current_a_at_0_v` | the anode current with no drop, which is the anode's junction leakage |
 | `drop_v_at_I_a` | the forward drop at an anode current I, three currents a decade from 100 pA to 100 uA |
