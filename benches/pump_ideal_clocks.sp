@@ -3,15 +3,15 @@
 .include pump.spice
 .include dut.spice
 
-* supply and clocks: edges of 2% of the period, each phase high for 48% of it at mid-swing
+* supply and clocks: trapezoids of {swing} with edges of {edge}, each phase flat for {width}
 vin in 0 {vin}
-vclock1 clock1 0 pulse(0 {swing} 0 {0.02/frequency} {0.02/frequency} {0.46/frequency} {1/frequency})
-vclock2 clock2 0 pulse(0 {swing} {0.5/frequency} {0.02/frequency} {0.02/frequency} {0.46/frequency} {1/frequency})
+vclock1 clock1 0 pulse(0 {swing} 0 {edge} {edge} {width} {1/frequency})
+vclock2 clock2 0 pulse(0 {swing} {0.5/frequency} {edge} {edge} {width} {1/frequency})
 
-* pump, output capacitor and load
+* pump, output capacitor and the load, if the run has one
 xdut in clock1 clock2 out 0 dut
 cout out 0 {ccp}
-rload out 0 {rload}
+.include load.spice
 
 * run to {stop} with Gear integration, which keeps its time step through the clock edges of a long
 * run where the trapezoidal rule can stall, then average the last two windows of {window} each

@@ -8,7 +8,7 @@ import pytest
 
 from pegpump import catalogue, corners, spice
 from pegpump.cells import DicksonPump
-from pegpump.models import diode_table, dickson, pump_bench
+from pegpump.models import diode_table, dickson, dickson_points, pump_bench
 
 TABLES = Path(__file__).resolve().parents[1] / "views" / "characterisation"
 
@@ -38,9 +38,9 @@ def model(curve, **changes):
 
 
 def linear_curve(conductance):
-    """A diode that conducts like a resistor forwards and not at all backwards."""
+    """A diode that conducts like a resistor forwards and ten million times less backwards."""
     cathodes = np.array(diode_table.CATHODES)
-    currents = np.where(diode_table.GRID > 0, conductance * diode_table.GRID, 1e-15 * diode_table.GRID)
+    currents = np.where(diode_table.GRID > 0, conductance * diode_table.GRID, 1e-7 * conductance * diode_table.GRID)
     levels = np.tile(np.arcsinh(currents / diode_table.SCALE), (len(cathodes), 1))
     zeros = np.zeros(len(cathodes))
     return diode_table.Curve(cathodes, levels, zeros, zeros)
@@ -53,7 +53,8 @@ def by_hand(conductance, ratio, capacitance, load):
     discharging its series capacitance Cs through the conductance for the conduction time T, stops at a
     drop of (Q / Cs) / (exp(T G / Cs) - 1). The output capacitor is taken as infinite.
     """
-    stages, node, conduction = catalogue.PUMP.stages, capacitance / ratio, 0.48 / FREQUENCY
+    # conduct for half the period less the 2% dead time and half of a 2% edge
+    stages, node, conduction = catalogue.PUMP.stages, capacitance / ratio, 0.47 / FREQUENCY
     series = [node] + [node / 2] * (stages - 1) + [node]
     per_charge = stages / node + sum(1 / (each * math.expm1(conduction * conductance / each)) for each in series)
     return (VIN + stages * ratio * VIN) / (1 + per_charge / (load * FREQUENCY))
@@ -102,7 +103,7 @@ def test_drops_rise_along_the_chain(curves):
         ("capacitance", 0.0), ("capacitance", -1e-12),
         ("frequency", 0.0), ("frequency", -5e5),
         ("swing", 0.0), ("vin", -0.3),
-        ("duty", 0.0), ("duty", 0.51),
+        ("edge_time", -1e-9), ("dead_time", math.nan),
         ("parasitic_ratio", 0.0), ("parasitic_ratio", 1.01),
     ],
 )
@@ -112,6 +113,19 @@ def test_past_each_limit(curves, field, value):
         model(curves["tt"], **{field: value})
 
 
+@pytest.mark.parametrize("field, value", [("edge_time", 0.96 / FREQUENCY), ("dead_time", 0.495 / FREQUENCY)])
+def test_clocks_leave_no_conduction(curves, field, value):
+    print(f"{field} = {value:g} s leaves no time to conduct")
+    with pytest.raises(ValueError, match="^edge_time and dead_time:"):
+        model(curves["tt"], **{field: value})
+
+
+@pytest.mark.parametrize("field, value", [("edge_time", 0.94 / FREQUENCY), ("dead_time", 0.47 / FREQUENCY)])
+def test_clocks_just_inside(curves, field, value):
+    print(f"{field} = {value:g} s leaves {model(curves['tt'], **{field: value}).conduction_time():g} s to conduct")
+    assert model(curves["tt"], **{field: value}).conduction_time() > 0
+
+
 @pytest.mark.parametrize("load", [0.0, -2e6, math.nan])
 def test_load_past_its_limit(curves, load):
     print(f"a load of {load} fails")
@@ -119,35 +133,67 @@ def test_load_past_its_limit(curves, load):
         model(curves["tt"]).solve(load)
 
 
-@pytest.mark.parametrize("model_vout, simulated_vout, agree", [(1.0, 1.0249, True), (1.0, 1.0251, False), (1.0249, 1.0, True), (1.0251, 1.0, False)])
-def test_agreement_limit(model_vout, simulated_vout, agree):
-    print(f"model {model_vout} V against simulated {simulated_vout} V agrees: {agree}")
-    assert dickson.agrees(model_vout, simulated_vout) is agree
+@pytest.mark.parametrize(
+    "seven, half",
+    [(0.95, 0.90), (0.90, 0.95), (1.05, 1.10), (1.10, 1.05)],
+)
+def test_tolerance_takes_the_nearer_fault(seven, half):
+    print(f"model 1.0 V, seven stages {seven} V, half clock {half} V: tolerance {dickson.tolerance(1.0, seven, half):.4f} V")
+    assert dickson.tolerance(1.0, seven, half) == pytest.approx(0.025)
 
 
-def test_agreement_needs_figures():
-    print("a missing simulated figure is no agreement")
-    with pytest.raises(ValueError, match="simulated"):
-        dickson.agrees(1.0, math.nan)
+@pytest.mark.parametrize("simulated, agree", [(1.0249, True), (1.0251, False), (0.9751, True), (0.9749, False)])
+def test_agreement_limit(simulated, agree):
+    print(f"model 1.0 V with a tolerance of 25 mV against simulated {simulated} V agrees: {agree}")
+    assert dickson.agrees(1.0, simulated, 0.025) is agree
 
 
-def test_second_simulation(curves, tmp_path):
-    # solve the model of the signed-off pump and of a pump missing a stage or clocked at half speed
-    nominal = model(curves["tt"]).solve(LOAD)
-    lost_stage = model(curves["tt"], stages=catalogue.PUMP.stages - 1).solve(LOAD)
-    half_clock = model(curves["tt"], frequency=FREQUENCY / 2).solve(LOAD)
-    print(f"model at tt: {nominal.vout:.4f} V, one stage fewer {lost_stage.vout:.4f} V, half the clock {half_clock.vout:.4f} V")
+@pytest.mark.parametrize(
+    "figures, name",
+    [((1.0, math.nan, 0.025), "simulated"), ((None, 1.0, 0.025), "model"), ((1.0, "1.0", 0.025), "simulated"), ((1.0, 1.0, 0.0), "tolerance")],
+)
+def test_agreement_needs_figures(figures, name):
+    print(f"agreement of {figures} fails on {name}")
+    with pytest.raises(ValueError, match=f"^{name}:"):
+        dickson.agrees(*figures)
 
-    # simulate the signed-off pump's netlist from the model's preset
-    run = pump_bench.Run(pump=catalogue.PUMP, corner=corners.named("tt"), frequency=FREQUENCY, load=LOAD, vin=VIN, preset=nominal)
-    print(f"simulating {pump_bench.CYCLES} cycles of the pump in ngspice")
-    simulated = pump_bench.simulate({"tt": run}, tmp_path)["tt"]["vout"]
-    print(f"ngspice: {simulated:.4f} V; model error {1000 * (nominal.vout - simulated):+.1f} mV against {1000 * dickson.AGREEMENT:g} mV")
+
+@pytest.mark.parametrize("figures, name", [((1.0, math.inf, 0.9), "seven"), ((1.0, 0.95, "0.9"), "half"), ((math.nan, 0.95, 0.9), "model")])
+def test_tolerance_needs_figures(figures, name):
+    print(f"tolerance of {figures} fails on {name}")
+    with pytest.raises(ValueError, match=f"^{name}:"):
+        dickson.tolerance(*figures)
+
+
+# The second simulations: tt at the clock of the first plan, and ff_hot at 1.7 MHz, the worst miss at the
+# fast clock of the model before it followed each node through the period
+SECOND = [dickson_points.Point("tt", FREQUENCY, LOAD), dickson_points.Point("ff_hot", 1.7e6, LOAD)]
+
+
+@pytest.fixture(scope="module")
+def second(curves, tmp_path_factory):
+    """The model's figures and ngspice's VOUT at each second-simulation point, both runs side by side."""
+    runs, figures = {}, {}
+    for point in SECOND:
+        nominal, seven, half = dickson_points.models(point, curves)
+        print(f"model at {point.name()}: {nominal.vout:.4f} V, seven stages {seven:.4f} V, half the clock {half:.4f} V")
+        figures[point] = (nominal.vout, seven, half)
+        runs[point.name()] = point.run(nominal)
+    print(f"simulating {', '.join(f'{run.cycles} cycles at {name}' for name, run in runs.items())} in ngspice")
+    outcomes = pump_bench.simulate(runs, tmp_path_factory.mktemp("second"), workers=len(runs))
+    return {point: dickson_points.Judgement(point, *figures[point], outcomes[point.name()]["vout"]) for point in SECOND}
+
+
+@pytest.mark.parametrize("index", range(len(SECOND)), ids=[point.name() for point in SECOND])
+def test_second_simulation(second, index):
+    judgement = second[SECOND[index]]
+    error, tolerance = judgement.model - judgement.simulated, judgement.tolerance()
+    print(f"{SECOND[index].name()}: ngspice {judgement.simulated:.4f} V; model error {1000 * error:+.1f} mV against {1000 * tolerance:.1f} mV")
 
     # the model agrees, and would flag either fault
-    assert dickson.agrees(nominal.vout, simulated)
-    assert not dickson.agrees(lost_stage.vout, simulated)
-    assert not dickson.agrees(half_clock.vout, simulated)
+    assert judgement.agrees()
+    assert not dickson.agrees(judgement.seven, judgement.simulated, tolerance)
+    assert not dickson.agrees(judgement.half, judgement.simulated, tolerance)
 
 
 def test_settling_limit(tmp_path):
@@ -178,7 +224,10 @@ def test_preset_card(curves):
         pump_bench.Run(pump=short, corner=corners.named("tt"), frequency=FREQUENCY, load=LOAD, preset=point).initial()
 
 
-@pytest.mark.parametrize("field, value", [("frequency", 0.0), ("load", -1.0), ("vin", math.inf), ("output_capacitance", 0.0)])
+@pytest.mark.parametrize(
+    "field, value",
+    [("frequency", 0.0), ("load", -1.0), ("vin", math.inf), ("output_capacitance", 0.0), ("swing", 0.0), ("edge_time", -1e-9), ("dead_time", math.inf)],
+)
 def test_run_past_each_limit(field, value):
     print(f"a run with {field} = {value} fails")
     fields = dict(pump=catalogue.PUMP, corner=corners.named("tt"), frequency=FREQUENCY, load=LOAD)
@@ -188,8 +237,9 @@ def test_run_past_each_limit(field, value):
 
 
 # The rival pump's diode conducts nearly as well backwards, and the model's iteration does not settle
-# at these corners. The study presets those runs at VIN instead.
-UNSETTLED = ["tt_hot", "ff_cold", "ff", "ff_hot"]
+# at these corners. The study presets those runs at VIN instead. Since the model follows each node's
+# reverse leakage through the period, it settles at ss_cold alone, against five corners before.
+UNSETTLED = ["tt", "tt_cold", "tt_hot", "ss", "ss_hot", "ff_cold", "ff", "ff_hot"]
 
 
 @pytest.mark.parametrize(

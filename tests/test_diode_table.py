@@ -182,3 +182,14 @@ def test_nearest_row(curves):
     assert curves["tt"].nearest(0.05) == diode_table.CATHODES[0]
     assert curves["tt"].nearest(3.5) == diode_table.CATHODES[-1]
     assert curves["tt"].nearest(1.23) == 1.23
+
+
+def test_currents_at_many_points(curves):
+    curve = curves["ff_hot"]
+    generator = np.random.default_rng(19)
+    drops, cathodes = generator.uniform(-0.7, 1.3, 500), generator.uniform(0.0, 3.2, 500)
+    single = np.array([curve.current(drop, curve.nearest(cathode)) for drop, cathode in zip(drops, cathodes)])
+    many = curve.currents_at(drops, cathodes)
+    worst = np.max(np.abs(many - single) / np.maximum(np.abs(single), 1e-15))
+    print(f"500 points at once against one at a time: worst relative difference {worst:.2e}")
+    assert worst < 1e-9

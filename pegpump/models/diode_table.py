@@ -203,6 +203,23 @@ class Curve:
         """Current at one anode-to-cathode voltage, A."""
         return float(SCALE * math.sinh(np.interp(drop, GRID, self.row(cathode))))
 
+    def currents_at(self, drops, cathodes):
+        """Currents at pairs of anode-to-cathode and cathode voltage, A, each cathode moved onto the table."""
+        drops, cathodes = np.asarray(drops, dtype=float), np.clip(cathodes, self.cathodes[0], self.cathodes[-1])
+
+        # find each pair's neighbouring rows and grid points
+        row = np.clip(np.searchsorted(self.cathodes, cathodes), 1, len(self.cathodes) - 1)
+        row_share = (cathodes - self.cathodes[row - 1]) / (self.cathodes[row] - self.cathodes[row - 1])
+        position = np.clip((drops - GRID[0]) / (GRID[1] - GRID[0]), 0, len(GRID) - 1)
+        point = np.minimum(position.astype(int), len(GRID) - 2)
+        point_share = position - point
+
+        # interpolate along the grid in both rows, then between the rows
+        def along(rows):
+            return (1 - point_share) * self.levels[rows, point] + point_share * self.levels[rows, point + 1]
+
+        return SCALE * np.sinh((1 - row_share) * along(row - 1) + row_share * along(row))
+
     def drop(self, current, cathode):
         """Forward drop at an anode current, V."""
         if current <= 0:
