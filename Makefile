@@ -5,7 +5,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 
-.PHONY: all views models leakage signoff test unit check-guard check-views check-rings study
+.PHONY: all views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor
 
 all: signoff
 
@@ -56,3 +56,11 @@ check-rings: views
 # simulate the rival pump against the signed-off one with ideal clocks, outside CI
 study: $(INSTALLED)
 	$(PYTHON) -m pegpump.models.rival_pumps --tables views/characterisation --out build/study/rival_pumps
+
+# set the Dickson model beside ngspice at every point of its table, outside CI
+dickson-points: $(INSTALLED)
+	$(PYTHON) -m pegpump.models.dickson_points --tables views/characterisation --out build/study/dickson_points
+
+# find the lowest clock that meets VOUT and start-up at every project corner, outside CI
+clock-floor: $(INSTALLED)
+	$(PYTHON) -m pegpump.models.clock_floor --tables views/characterisation --out build/study/clock_floor

@@ -67,7 +67,8 @@ passes.
        inputs and the layout checks, which are built
    * - Dickson model at every corner
      - the Dickson model away from tt with the clock's swing, edges and dead
-       time as inputs, and the clock floor at each corner
+       time as inputs, the sf and fs corners, and the clock floor at each
+       corner, which are built
    * - clock chain
      - the oscillator, the non-overlap generator and the clock buffers,
        sized at every corner, and the hand model of the ring's frequency
@@ -169,7 +170,7 @@ Findings
        from the diode's characterisation.
      - The Dickson model takes each diode's end drop from the native diode
        table at its own cathode voltage. At tt into 2 MOhm its drops run
-       from -3 mV at the input diode to 130 mV at the output diode
+       from -8 mV at the input diode to 128 mV at the output diode
        (``tests/test_dickson.py``). The model's test flags a pump with one
        stage fewer against the second simulation. The cross-check test with
        one stage removed waits for the cross-check.
@@ -281,17 +282,18 @@ case whose test is not built yet says so.
      - The clock chain is sized against a floor at each corner, from a study
        of VOUT and start-up against the clock at the swing that the buffers
        deliver.
-     - The clock floor at each corner comes with the Dickson model at every
-       corner, and the clock chain's sizing gives the clock at every corner
-       against it. Neither is built yet.
+     - The hand models guide (section Dickson pump, Clock floor) gives the
+       floor at each of the fifteen project corners from ngspice start-up
+       runs, made by ``make clock-floor``. The clock chain's sizing against
+       it comes with the clock chain and is not built yet.
    * - 16 No clock target at ss and 27 C
      - With a taper of four the clock at ss is too slow for the output to
        reach 1.0 V within 2 ms, even at full swing.
      - The same per-corner floor includes start-up, at ss, sf and fs at
        27 C as well.
-     - The floor comes with the Dickson model at every corner, then the
-       clock chain's sizing report gives the clock at those corners, and the
-       start-up row runs in CI with the benches. None is built yet.
+     - The floor at ss, sf and fs at 27 C is in the same table. The clock
+       chain's sizing report, which gives the clock at those corners, and
+       the start-up row in CI with the benches are not built yet.
    * - 17 Cross-check tolerances set on ideal clocks
      - Slow edges and a swing of 95% cost more than the model's agreement
        with ideal clocks, and the booster's clock lies outside the range the
@@ -299,9 +301,13 @@ case whose test is not built yet says so.
      - The model takes the bench's frequency, swing, edge time and dead
        time, and each corner's tolerance comes from a schematic booster run
        at that corner's clock.
-     - The Dickson model held to a pump run with slow edges and reduced
-       swing, and second simulations across the booster's clock range, come
-       with the Dickson model at every corner. Not built yet.
+     - The model takes the clocks' swing, edge time and dead time. At tt and
+       500 kHz with edges of 15% of the period and a swing of 95% of VIN it
+       lies 8 mV from ngspice, within that point's 25 mV, and the model's
+       table runs from ss_cold at 200 kHz to ff_hot at 5 MHz (hand models
+       guide, section Dickson pump). Tolerances from a schematic booster run
+       at each corner's clock come with the clock chain and the cross-check,
+       and are not built yet.
    * - 18 A clock window of 1.5 passes a halved clock
      - A ring model that reads 0.7 of the true clock leaves both the clean
        bench and a halved clock inside a window of 1.5.

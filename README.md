@@ -86,12 +86,14 @@ CI installs from Debian's packages any of these tools that Debian packages and t
 | Target | Does |
 |---|---|
 | `make views` | builds the cells' SPICE, GDS and LEF views (`python -m pegpump --out build`) |
-| `make models` | fits the photovoltaic cell and runs the native diode and inverter benches at every locked corner, into `build/models/` and `build/characterisation/` |
+| `make models` | fits the photovoltaic cell and runs the native diode bench at every project corner and the inverter bench at every locked corner, into `build/models/` and `build/characterisation/` |
 | `make leakage` | runs the isolated inverter's p-well leakage at ff and 80 C, sizes its feed resistor and writes `build/leakage/body_leakage.md` |
 | `make check-views` | reads every cell's GDS, LEF and SPICE views back and compares their ports, pin layers and size |
 | `make check-rings` | checks that each ring cell's ports lie on closed, contacted tap rings of the right kind and are not shorted |
 | `make check-guard` | checks the pump's guard ring on the built GDS |
 | `make study` | simulates the rival pump against the signed-off one with ideal clocks, outside CI, and writes `build/study/rival_pumps/rival_pumps.md` |
+| `make dickson-points` | sets the Dickson model beside ngspice runs of the pump at every point of its table, outside CI, and writes `build/study/dickson_points/dickson_points.md` |
+| `make clock-floor` | finds the lowest clock that meets VOUT and start-up at every project corner, outside CI, and writes `build/study/clock_floor/clock_floor.md` |
 
 The generated views are committed under `views/`, and sign-off fails when they differ from the ones just built. After a change to a generator, copy `build/spice/*.spice` to `views/spice/`, `build/lef/*.lef` to `views/lef/`, `build/models/*.spice` to `views/models/` and `build/characterisation/*.csv` to `views/characterisation/`.
 

@@ -1,6 +1,6 @@
 # Hand models
 
-The hand models give the figures that every later simulation of the booster is held to. There are four of them, all under `pegpump.models`. The photovoltaic cell model describes the source that the booster must start from. The native diode table describes the pump's diodes at every locked corner, and the inverter table does the same for the devices of the clock chain. The Dickson model predicts the pump's output from the diode table. Each model is held to a second simulation in the tests, so that a change that moves a model away from ngspice fails CI.
+The hand models give the figures that every later simulation of the booster is held to. There are four of them, all under `pegpump.models`. The photovoltaic cell model describes the source that the booster must start from. The native diode table describes the pump's diodes at every project corner, and the inverter table does the same at the locked corners for the devices of the clock chain. The Dickson model predicts the pump's output from the diode table. Each model is held to a second simulation in the tests, so that a change that moves a model away from ngspice fails CI.
 
 ## Photovoltaic cell
 
@@ -86,51 +86,110 @@ The booster architecture (section Device choices and the evidence for them) give
 
 ## Dickson pump
 
-`pegpump.models.dickson.Pump` gives VOUT of an N-stage Dickson pump with ideal two-phase clocks. You give it the stage count, the stage capacitance, the clock frequency and swing, VIN, one corner of a diode table and, if you wish, the parasitic ratio C / (C + Cpar). Without a ratio the model takes each node's parasitic capacitance from the diode table, as the anode capacitance of one diode and the cathode capacitance of the next at the node's own voltage.
+`pegpump.models.dickson.Pump` gives VOUT of an N-stage Dickson pump driven by two-phase clocks. You give it the stage count, the stage capacitance, VIN, one corner of a diode table and the clocks: their frequency, their swing, the edge time from 0 to full swing and the dead time between one phase's falling and the other's rising mid-swing crossing. The edge and dead time default to 2% of the period each, the clocks of the ideal-clock bench. You may also give the parasitic ratio C / (C + Cpar). Without it the model takes each node's parasitic capacitance from the diode table, as the anode capacitance of one diode and the cathode capacitance of the next at the node's own voltage.
 
 | Call | Gives |
 |---|---|
-| `solve(load)` | the operating point into a load in ohms, with VOUT, IOUT, each diode's end drop and reverse current, and each node's levels |
+| `solve(load)` | the operating point into a load in ohms, or with the output open for `math.inf`, with VOUT, IOUT, each diode's end drop and mean reverse current, and each node's levels |
 | `open_circuit()` | VOUT with no load |
 | `output_resistance(load)` | (open-circuit VOUT - VOUT) / IOUT at that load |
+| `conduction_time()` | the time each diode conducts forwards in a period |
 
-The model follows one period of the steady state. Each node steps by its share of the clock swing when its clock rises. While high, it loses the charge its forward diode passes on and the charge that leaks back through the diode below it. Each diode conducts for 48% of the period, the time that the bench's clocks leave each phase high, and its voltage falls along its own current curve at its own cathode voltage until that time runs out. The drop it ends on is the stage's loss. The neighbouring diodes' reverse leakage squeezes the same two nodes during that time, so an early diode can end with its cathode above its anode. The load current is VOUT over the load, so the model solves VOUT and IOUT together. Damped passes bring the state near its solution and Newton steps finish it, and a state that does not settle within a fixed count of passes raises `ValueError`.
+### How the model works
 
-For diodes that conduct like a resistor forwards and not at all backwards, the model reduces to a closed form. `tests/test_dickson.py` holds it to that form within 1 mV into 2 MOhm and 500 kOhm, and to its output resistance within 1%.
+The model follows one period of the steady state. Each node steps by its share of the clock swing when its clock rises. A diode conducts forwards from the middle of its anode clock's rising edge to the start of its falling edge, which is half the period less the dead time and half an edge. During that time its voltage falls along its own current curve at its own cathode voltage, and the drop it ends on is the stage's loss. The neighbouring diodes' reverse leakage squeezes the same two nodes, so a diode can end its forward time with its cathode above its anode.
 
-### Against ngspice at tt
+Each diode leaks backwards for the rest of the period, which is its neighbours' forward time and both changeovers. Its reverse bias is largest at the start of that time and shrinks as the neighbouring diodes' drops fall, so the model follows both of its nodes along those drops and averages the tabled reverse current over the path. The load current is VOUT over the load, so the model solves VOUT and IOUT together. Damped passes bring the state near its solution and Newton steps finish it. A state that does not settle within a fixed count of passes raises `ValueError`.
 
-The second simulation runs the `dickson_pump` cell's netlist in `benches/pump_ideal_clocks.sp`, a bench-only deck with ideal 0.3 V clocks at 500 kHz (edges of 2% of the period, each phase high for 48%), 2 MOhm and 1 nF, from the model's own preset. It runs 1500 cycles and averages the last 20. `tests/test_dickson.py::test_second_simulation` makes these figures.
+An earlier form of the model took each diode's reverse current at the end of the phase, where the reverse bias is smallest, and for 48% of the period. It read up to 282 mV high at 80 C. An ngspice run of the pump at ff_hot and 1.7 MHz with a current probe in each diode, a run that the project does not keep, showed why. Each diode there is reverse-biased for 53% to 91% of the period, and its reverse current is already some microamperes 40 mV into reverse bias, far above the load's 0.5 uA.
 
-| Pump | VOUT |
-|---|---|
-| model, eight stages | 1.1158 V |
-| ngspice, eight stages | 1.1058 V |
-| model, seven stages | 1.0662 V |
-| model, clock halved to 250 kHz | 0.8498 V |
+For diodes that conduct like a resistor forwards and ten million times less backwards, the model reduces to a closed form. `tests/test_dickson.py` holds it to that form within 1 mV into 2 MOhm, 500 kOhm and an open output, and to its output resistance within 1%.
 
-The model lies within `dickson.AGREEMENT`, 25 mV, of ngspice. That tolerance is half of the 50 mV that one stage moves VOUT here, so a pump with a stage missing or its clock halved lies outside it, and the test checks both.
+### Against ngspice
 
-### At every corner
+`make dickson-points` runs `python -m pegpump.models.dickson_points`, which sets the model beside ngspice runs of the `dickson_pump` cell's netlist. Each run uses `benches/pump_ideal_clocks.sp`, a bench-only deck with ideal trapezoid clocks and 1 nF at the output, preset from the model's operating point. It runs five output time constants, at least 1,500 cycles, and must move less than 0.2 mV between its last two windows of 20 cycles. The points are these.
 
-The rival-pump study (`make study`, described in the rival-pump study report) sets the model beside ngspice for the signed-off pump at the nine locked corners, at 500 kHz and at 1.7 MHz, each run as above. The figures below are from that run.
+- The nine locked corners at 500 kHz and 1.7 MHz into 2 MOhm.
+- tt at 500 kHz into 100 kOhm, 500 kOhm and an open output, and at 250 kHz into 2 MOhm.
+- The ends of the booster's expected clock range, ss_cold at 200 kHz and ff_hot at 5 MHz.
+- tt at 500 kHz with the booster's clock shape, edges of 15% of the period and a swing of 95% of VIN, and with each of the two alone.
 
-| Corner | 500 kHz, ngspice | 500 kHz, model | 1.7 MHz, ngspice | 1.7 MHz, model |
-|---|---|---|---|---|
-| tt | 1.106 V | 1.116 V | 1.300 V | 1.309 V |
-| tt_cold | 0.916 V | 0.919 V | 1.041 V | 1.050 V |
-| tt_hot | 0.455 V | 0.626 V | 1.471 V | 1.510 V |
-| ss_cold | 0.803 V | 0.806 V | 0.922 V | 0.931 V |
-| ss | 1.008 V | 1.013 V | 1.183 V | 1.192 V |
-| ss_hot | 0.742 V | 0.945 V | 1.418 V | 1.438 V |
-| ff_cold | 0.971 V | 0.975 V | 1.143 V | 1.153 V |
-| ff | 1.031 V | 1.088 V | 1.382 V | 1.396 V |
-| ff_hot | 0.345 V | 0.386 V | 1.034 V | 1.316 V |
+Each point has its own tolerance, half the smaller distance from the model's VOUT to the model's own VOUT with one stage fewer and with the clock halved. A simulation lying on either faulty figure then falls outside it. `dickson.tolerance` and `dickson.agrees` make this rule. Where the model misses by more than either faulty figure lies from ngspice, no tolerance could pass the clean pump and fail both faults, and the table says so.
 
-The model lies within 25 mV of ngspice at 12 of the 18 points. It misses at tt_hot, ss_hot, ff and ff_hot at 500 kHz and at tt_hot and ff_hot at 1.7 MHz, where it is 39 mV to 282 mV high.
+The figures below are from one run of `make dickson-points`.
+
+| Corner | Clock | Load | Clock shape | ngspice | Model | Seven stages | Half clock | Error | Tolerance | Agrees |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 500 kHz | 2 MOhm | ideal | 1.106 V | 1.098 V | 1.047 V | 0.799 V | -7 mV | 26 mV | yes |
+| tt_cold | 500 kHz | 2 MOhm | ideal | 0.916 V | 0.916 V | 0.880 V | 0.747 V | -0 mV | 18 mV | yes |
+| tt_hot | 500 kHz | 2 MOhm | ideal | 0.455 V | 0.478 V | 0.450 V | 0.355 V | +23 mV | 14 mV | no, none can |
+| ss_cold | 500 kHz | 2 MOhm | ideal | 0.803 V | 0.804 V | 0.775 V | 0.650 V | +1 mV | 15 mV | yes |
+| ss | 500 kHz | 2 MOhm | ideal | 1.008 V | 1.004 V | 0.963 V | 0.772 V | -4 mV | 20 mV | yes |
+| ss_hot | 500 kHz | 2 MOhm | ideal | 0.742 V | 0.767 V | 0.697 V | 0.393 V | +25 mV | 35 mV | yes |
+| ff_cold | 500 kHz | 2 MOhm | ideal | 0.971 V | 0.970 V | 0.932 V | 0.762 V | -1 mV | 19 mV | yes |
+| ff | 500 kHz | 2 MOhm | ideal | 1.031 V | 1.018 V | 0.957 V | 0.504 V | -13 mV | 31 mV | yes |
+| ff_hot | 500 kHz | 2 MOhm | ideal | 0.345 V | 0.360 V | 0.352 V | 0.316 V | +15 mV | 4 mV | no, none can |
+| tt | 1.7 MHz | 2 MOhm | ideal | 1.300 V | 1.302 V | 1.232 V | 1.223 V | +3 mV | 35 mV | yes |
+| tt_cold | 1.7 MHz | 2 MOhm | ideal | 1.041 V | 1.048 V | 0.995 V | 0.996 V | +6 mV | 26 mV | yes |
+| tt_hot | 1.7 MHz | 2 MOhm | ideal | 1.471 V | 1.454 V | 1.348 V | 0.982 V | -17 mV | 53 mV | yes |
+| ss_cold | 1.7 MHz | 2 MOhm | ideal | 0.922 V | 0.929 V | 0.884 V | 0.880 V | +7 mV | 22 mV | yes |
+| ss | 1.7 MHz | 2 MOhm | ideal | 1.183 V | 1.187 V | 1.127 V | 1.114 V | +4 mV | 30 mV | yes |
+| ss_hot | 1.7 MHz | 2 MOhm | ideal | 1.418 V | 1.412 V | 1.325 V | 1.200 V | -6 mV | 43 mV | yes |
+| ff_cold | 1.7 MHz | 2 MOhm | ideal | 1.143 V | 1.149 V | 1.091 V | 1.076 V | +7 mV | 29 mV | yes |
+| ff | 1.7 MHz | 2 MOhm | ideal | 1.382 V | 1.382 V | 1.303 V | 1.252 V | -0 mV | 40 mV | yes |
+| ff_hot | 1.7 MHz | 2 MOhm | ideal | 1.034 V | 1.050 V | 0.910 V | 0.429 V | +16 mV | 70 mV | yes |
+| tt | 500 kHz | 0.1 MOhm | ideal | 0.164 V | 0.157 V | 0.158 V | 0.082 V | -7 mV | 1 mV | no, none can |
+| tt | 500 kHz | 0.5 MOhm | ideal | 0.543 V | 0.537 V | 0.526 V | 0.318 V | -6 mV | 6 mV | no |
+| tt | 500 kHz | open | ideal | 2.157 V | 2.157 V | 1.907 V | 2.087 V | +0 mV | 35 mV | yes |
+| tt | 250 kHz | 2 MOhm | ideal | 0.808 V | 0.799 V | 0.765 V | 0.424 V | -9 mV | 17 mV | yes |
+| ss_cold | 200 kHz | 2 MOhm | ideal | 0.593 V | 0.591 V | 0.579 V | 0.404 V | -2 mV | 6 mV | yes |
+| ff_hot | 5 MHz | 2 MOhm | ideal | 1.639 V | 1.631 V | 1.511 V | 1.424 V | -8 mV | 60 mV | yes |
+| tt | 500 kHz | 2 MOhm | swing 95%, edges 15% | 1.023 V | 1.016 V | 0.965 V | 0.697 V | -8 mV | 25 mV | yes |
+| tt | 500 kHz | 2 MOhm | edges 15% | 1.071 V | 1.064 V | 1.012 V | 0.740 V | -6 mV | 26 mV | yes |
+| tt | 500 kHz | 2 MOhm | swing 95% | 1.058 V | 1.050 V | 1.002 V | 0.756 V | -8 mV | 24 mV | yes |
+
+The model agrees at 23 of the 27 points. These four points miss, and each stays in the table as a listed miss.
+
+- tt_hot and ff_hot at 500 kHz, where the pump barely lifts VOUT above VIN. The model reads 23 mV and 15 mV high, while one stage fewer moves its VOUT by only 28 mV at tt_hot and 7 mV at ff_hot, so no tolerance can do both.
+- tt into 100 kOhm, where VOUT sits below VIN and one stage fewer gives a higher VOUT. No tolerance can do both.
+- tt into 500 kOhm, where the model reads 6 mV low against a tolerance of 6 mV. A tolerance could separate the pump from its faults here, but the rule above gives a narrower one.
+
+At the booster's clock shape at tt the model reads 8 mV low, within its 25 mV. Edges of 15% of the period cost 35 mV in ngspice and a swing of 95% costs 48 mV, and both together cost 83 mV.
+
+Two of these points run in CI as the model's second simulations, tt at 500 kHz and ff_hot at 1.7 MHz, the worst miss at the fast clock of the earlier model. `tests/test_dickson.py::test_second_simulation` runs both side by side. It checks that ngspice lies within each point's tolerance and that the model's seven-stage and half-clock figures lie outside it. The tolerance rule has its own tests, with a simulated VOUT just past the tolerance on each side, both orders of the two faulty figures, and missing or garbled figures, which must fail.
 
 ### Where the model is weak
 
-The model is optimistic wherever the diodes' reverse leakage is a large share of the load current, which is at 80 C and at the slower clock. It takes each diode's reverse current at the end of its phase, where the reverse bias is smallest. Use the model there to preset a bench, not to judge a figure. Outside the table's cathode voltages, 0.1 V to 3 V, the model takes the nearest row.
+The model cannot judge a pump that barely lifts VOUT above VIN, at 80 C with a slow clock or under a heavy load. There a lost stage or a halved clock moves VOUT by less than the model's error. Use the model there to preset a bench, not to judge a figure. Outside the table's cathode voltages, 0.1 V to 3 V, the model takes the nearest row.
 
-The model does not settle for the rival pump of `nfet_03v3_nvt` diodes at some corners, because that diode conducts nearly as well backwards as forwards. `tests/test_dickson.py` lists those corners as known misses, and the rival-pump study starts those runs at VIN instead.
+The model does not settle for the rival pump of `nfet_03v3_nvt` diodes at eight of the nine locked corners, because that diode conducts nearly as well backwards as forwards. Only ss_cold settles, where the earlier form of the model settled at five corners. `tests/test_dickson.py` lists the eight corners as known misses, and the rival-pump study starts those runs at VIN instead.
+
+## Clock floor
+
+The clock floor is the lowest clock at the stage capacitors at which the signed-off pump gives VOUT of at least 1.0 V into 2 MOhm and reaches 1.0 V within 2 ms of a VIN step, with 1 nF at the output. The clocks have the shape that the booster's buffers will give, a swing of 95% of VIN and edges of 15% of the period, and VIN is 0.30 V. The clock chain is sized against this floor at each corner.
+
+`make clock-floor` runs `python -m pegpump.models.clock_floor` at the fifteen project corners on a grid of twenty clocks a decade from 100 kHz to 10 MHz. The Dickson model first bisects the grid for the lowest clock that it passes. It estimates start-up from the pump's Thevenin source through its VOUT into 2 MOhm and into 1 MOhm, charging the output from 0 V. ngspice then decides. `benches/pump_startup.sp` starts the pump from rest, steps VIN at 1 us and starts the clocks at 2 us, and ends when VOUT passes 1.0 V or at 2 ms. The search moves one grid step at a time from the model's floor, at most three steps each way, until a clock that passes lies next to one that fails. A steady run at the floor, preset from the model, then gives VOUT into 2 MOhm. Where the model finds no floor up to 10 MHz, the steady run is at 10 MHz and gives the best VOUT.
+
+The figures below are from one run of `make clock-floor`, which took 17 minutes on seven workers.
+
+| Corner | Floor | Model's floor | VOUT, ngspice | VOUT, model | Start-up | Start-up one step below | Model's start-up |
+|---|---|---|---|---|---|---|---|
+| tt | 562 kHz | 562 kHz | 1.055 V | 1.050 V | 1.858 ms | 0.967 V at 2 ms at 501 kHz | 1.90 ms at its floor |
+| tt_cold | none up to 10 MHz | none | 0.978 V at 10 MHz | 0.997 V at 10 MHz |  |  |  |
+| tt_hot | 1.12 MHz | 1.26 MHz | 1.064 V | 1.000 V | 1.629 ms | 0.887 V at 2 ms at 1 MHz | 1.15 ms at its floor |
+| ss_cold | none up to 10 MHz | none | 0.861 V at 10 MHz | 0.879 V at 10 MHz |  |  |  |
+| ss | 794 kHz | 794 kHz | 1.024 V | 1.030 V | 1.883 ms | 0.979 V at 2 ms at 708 kHz | 1.73 ms at its floor |
+| ss_hot | 891 kHz | 891 kHz | 1.106 V | 1.053 V | 1.544 ms | 0.951 V at 2 ms at 794 kHz | 1.93 ms at its floor |
+| ff_cold | 1 MHz | 891 kHz | 1.016 V | 1.030 V | 1.718 ms | 0.990 V at 2 ms at 891 kHz | 1.88 ms at its floor |
+| ff | 708 kHz | 708 kHz | 1.100 V | 1.074 V | 1.604 ms | 0.974 V at 2 ms at 631 kHz | 1.81 ms at its floor |
+| ff_hot | 2.24 MHz | 2.24 MHz | 1.129 V | 1.046 V | 0.813 ms | 0.961 V at 2 ms at 2 MHz | 1.13 ms at its floor |
+| sf_cold | 708 kHz | 708 kHz | 1.044 V | 1.050 V | 1.725 ms | 0.985 V at 2 ms at 631 kHz | 1.63 ms at its floor |
+| sf | 891 kHz | 1 MHz | 1.090 V | 1.042 V | 1.700 ms | 0.915 V at 2 ms at 794 kHz | 1.31 ms at its floor |
+| sf_hot | 3.55 MHz | 3.55 MHz | 1.099 V | 1.003 V | 0.639 ms | 0.901 V at 2 ms at 3.16 MHz | 1.41 ms at its floor |
+| fs_cold | none up to 10 MHz | none | 0.765 V at 10 MHz | 0.783 V at 10 MHz |  |  |  |
+| fs | 1.78 MHz | 1.41 MHz | 1.005 V | 1.022 V | 1.590 ms | 0.998 V at 2 ms at 1.58 MHz | 1.54 ms at its floor |
+| fs_hot | 708 kHz | 794 kHz | 1.081 V | 1.049 V | 1.755 ms | 0.955 V at 2 ms at 631 kHz | 1.46 ms at its floor |
+
+At every floor VOUT clears 1.0 V, by 5 mV at fs and by up to 129 mV at ff_hot, while one grid step lower no pump reaches 1.0 V within 2 ms. The hot corners need the fastest clocks, 3.55 MHz at sf_hot and 2.24 MHz at ff_hot, because the diodes' reverse leakage grows with temperature. At tt_cold, ss_cold and fs_cold no clock up to 10 MHz reaches 1.0 V, even with ideal clocks, because the diode's drop rises in the cold. The best VOUT there is 0.978 V, 0.861 V and 0.765 V at 10 MHz. These are the cold corners that the booster architecture names as the first release's principal risk.
+
+The model's floor is the ngspice floor or one grid step from it at every corner but fs, where ngspice needs two steps more. Where both floors are the same clock, the model's start-up lies within 26% of ngspice at five of the seven corners. It reads long at ff_hot and sf_hot, 1.13 ms against 0.81 ms and 1.41 ms against 0.64 ms, and the study has not looked into why. The search needs the model only as a seed, so the floor rests on the ngspice runs alone.
