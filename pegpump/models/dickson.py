@@ -37,6 +37,15 @@ PATH_POINTS = 41
 REFINEMENTS = 3
 
 
+def clock_times(frequency, edge_time, dead_time):
+    """Each clock edge and the dead time, s, each 2% of the period where it is not given."""
+    for name, value in (("edge_time", edge_time), ("dead_time", dead_time)):
+        if value is not None and (not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0):
+            raise ValueError(f"{name}: {value!r} is not a time of at least 0")
+    default = DEFAULT_SHARE / frequency
+    return (default if edge_time is None else edge_time), (default if dead_time is None else dead_time)
+
+
 def segment_time(begin, end, width):
     """The integral of dv / I over a width in which I runs in a straight line from begin to end."""
     begin, end, width = np.broadcast_arrays(np.asarray(begin, float), np.asarray(end, float), np.asarray(width, float))
@@ -126,10 +135,6 @@ class Pump:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise ValueError(f"{name}: {value!r} is not a positive number")
-        for name in ("edge_time", "dead_time"):
-            value = getattr(self, name)
-            if value is not None and (not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0):
-                raise ValueError(f"{name}: {value!r} is not a time of at least 0")
         if self.conduction_time() <= 0:
             raise ValueError(f"edge_time and dead_time: {self.edge():g} s and {self.dead():g} s leave no time to conduct in a period of {1 / self.frequency:g} s")
         if self.parasitic_ratio is not None and not 0 < self.parasitic_ratio <= 1:
@@ -139,11 +144,11 @@ class Pump:
 
     def edge(self):
         """Each clock edge from 0 to the full swing, s."""
-        return DEFAULT_SHARE / self.frequency if self.edge_time is None else self.edge_time
+        return clock_times(self.frequency, self.edge_time, self.dead_time)[0]
 
     def dead(self):
         """The time between one phase's falling and the other's rising mid-swing crossings, s."""
-        return DEFAULT_SHARE / self.frequency if self.dead_time is None else self.dead_time
+        return clock_times(self.frequency, self.edge_time, self.dead_time)[1]
 
     def conduction_time(self):
         """Each diode's forward time, from mid-way up its clock's rising edge to the start of its fall, s."""

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spice
-from .dickson import DEFAULT_SHARE
+from .dickson import clock_times
 
 # The bench decks, at the top of a pegpump checkout
 DECK = Path(__file__).resolve().parents[2] / "benches" / "pump_ideal_clocks.sp"
@@ -53,21 +53,17 @@ class Clocked:
             raise ValueError(f"load: {self.load!r} is not a positive resistance")
         if self.swing is not None and (not isinstance(self.swing, (int, float)) or not math.isfinite(self.swing) or self.swing <= 0):
             raise ValueError(f"swing: {self.swing!r} is not a positive number")
-        for name in ("edge_time", "dead_time"):
-            value = getattr(self, name)
-            if value is not None and (not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0):
-                raise ValueError(f"{name}: {value!r} is not a time of at least 0")
         if self.width() <= 0:
             raise ValueError(f"edge_time and dead_time: {self.edge():g} s and {self.width():g} s of flat top in a period of {1 / self.frequency:g} s")
 
     def edge(self):
         """Each clock edge, s."""
-        return DEFAULT_SHARE / self.frequency if self.edge_time is None else self.edge_time
+        return clock_times(self.frequency, self.edge_time, self.dead_time)[0]
 
     def width(self):
         """Each clock's flat top, so that the mid-swing crossings part by the dead time, s."""
-        dead = DEFAULT_SHARE / self.frequency if self.dead_time is None else self.dead_time
-        return 0.5 / self.frequency - self.edge() - dead
+        edge, dead = clock_times(self.frequency, self.edge_time, self.dead_time)
+        return 0.5 / self.frequency - edge - dead
 
     def initial(self):
         """Cards that set where the nodes start; none leaves every node at 0 V."""
