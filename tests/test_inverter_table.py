@@ -40,10 +40,10 @@ def table():
     return inverter_table.read(TABLE)
 
 
-def test_every_entry(table):
-    names = [corner.name for corner in corners.locked()]
+def test_every_corner_and_entry(table):
+    names = [corner.name for corner in corners.project()]
     print(f"the inverter table holds {table.corners()}")
-    assert sorted(table.corners()) == sorted(names)
+    assert table.corners() == names
     for corner in names:
         for device in inverter_table.DEVICES:
             for vin in inverter_table.VINS:
@@ -103,8 +103,8 @@ def test_missing_entry(table):
     print("a VIN, corner or bias that the table lacks fails with a message naming the entry")
     with pytest.raises(KeyError, match="no nfet at corner tt, VIN 0.28 V"):
         table["tt", "nfet", 0.28, 0.0]
-    with pytest.raises(KeyError, match="corner sf"):
-        table["sf", "pfet", 0.30, 0.0]
+    with pytest.raises(KeyError, match="corner tt_mm"):
+        table["tt_mm", "pfet", 0.30, 0.0]
     with pytest.raises(KeyError, match="0.2 V of body bias"):
         table["tt", "pfet", 0.30, 0.2]
     assert table["tt", "nfet", 0.1 + 0.2, 0.3] == table["tt", "nfet", 0.30, 0.30]

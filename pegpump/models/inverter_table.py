@@ -47,7 +47,7 @@ def key(corner, device, vin, bias):
 # -- the bench
 
 
-def jobs(spice_view, out, locked):
+def jobs(spice_view, out, every_corner):
     """One run of the bench for each corner."""
     folder = Path(out) / "runs" / catalogue.INVERTER.name
     return [
@@ -59,7 +59,7 @@ def jobs(spice_view, out, locked):
             files={"inverter.spice": spice_view},
             expect=["points"],
         )
-        for corner in locked
+        for corner in every_corner
     ]
 
 
@@ -115,13 +115,13 @@ def text(currents_by_corner):
 
 
 def characterise(spice_folder, out, workers=None):
-    """Run the bench at every locked corner and write the table; returns its path."""
-    locked = corners.locked()
+    """Run the bench at every project corner and write the table; returns its path."""
+    every_corner = corners.project()
     out = Path(out)
-    every = jobs(Path(spice_folder) / f"{catalogue.INVERTER.name}.spice", out, locked)
+    every = jobs(Path(spice_folder) / f"{catalogue.INVERTER.name}.spice", out, every_corner)
     print(f"inverter_table: {len(every)} runs of {DECK.name} on {workers or 'all'} workers")
     results = spice.run_all(every, workers)
-    currents = {corner.name: reduce(result) for corner, result in zip(locked, results)}
+    currents = {corner.name: reduce(result) for corner, result in zip(every_corner, results)}
     path = out / "inverter.csv"
     path.write_text(text(currents))
     print(f"inverter_table: wrote {path}")
@@ -196,7 +196,7 @@ def read(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Characterise the inverter's drain currents at every locked corner.")
+    parser = argparse.ArgumentParser(description="Characterise the inverter's drain currents at every project corner.")
     parser.add_argument("--spice", default="build/spice", help="folder of the cells' SPICE views (default build/spice)")
     parser.add_argument("--out", default="build/characterisation", help="folder for the table and runs")
     parser.add_argument("--workers", type=int, help="ngspice runs side by side (default: every core)")
