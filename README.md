@@ -86,7 +86,7 @@ CI installs from Debian's packages any of these tools that Debian packages and t
 | Target | Does |
 |---|---|
 | `make views` | builds the cells' SPICE, GDS and LEF views (`python -m pegpump --out build`) |
-| `make models` | fits the photovoltaic cell and runs the native diode bench at every project corner and the inverter bench at every locked corner, into `build/models/` and `build/characterisation/` |
+| `make models` | fits the photovoltaic cell and runs the native diode bench and the inverter bench at every project corner, into `build/models/` and `build/characterisation/` |
 | `make leakage` | runs the isolated inverter's p-well leakage at ff and 80 C, sizes its feed resistor and writes `build/leakage/body_leakage.md` |
 | `make check-views` | reads every cell's GDS, LEF and SPICE views back and compares their ports, pin layers and size |
 | `make check-rings` | checks that each ring cell's ports lie on closed, contacted tap rings of the right kind and are not shorted |

@@ -26,7 +26,7 @@ The second simulation is `benches/pv_cell.sp`, a DC sweep of the subcircuit in 0
 
 `benches/native_diode.sp` sweeps a diode cell's anode from 0.6 V below to 1.2 V above its cathode in 2 mV steps, with the cathode from 0.1 V to 3 V and the body at 0 V. It also drives each terminal at 100 kHz to give its capacitance. `python -m pegpump.models.diode_table` runs it for `native_diode_05v0` and `native_diode_03v3` at every project corner, one ngspice run a corner, and reduces each sweep to a table. `make models` runs it as part of `make`.
 
-The project corners are the nine locked corners of the specification and six skewed corners that take the kit's sf and fs sections. The skewed corners are the project's own. The sign-off configuration `signoff/booster.toml` defines them, and the locked specification does not name them. Their passives follow the locked extremes, whose low passives are the worse side for the pump's stage capacitors. Call `pegpump.corners.project()` for every project corner in the tables' order, or `pegpump.corners.locked()` for the locked ones alone. The inverter table and the rival-pump study stay at the locked corners.
+The project corners are the nine locked corners of the specification and six skewed corners that take the kit's sf and fs sections. The skewed corners are the project's own. The sign-off configuration `signoff/booster.toml` defines them, and the locked specification does not name them. Their passives follow the locked extremes, whose low passives are the worse side for the pump's stage capacitors. Call `pegpump.corners.project()` for every project corner in the tables' order, or `pegpump.corners.locked()` for the locked ones alone. The rival-pump study stays at the locked corners.
 
 | Corner | Process | Temperature | Passives |
 |---|---|---|---|
@@ -53,13 +53,13 @@ Every current includes the anode's junction leakage, so a reverse current can be
 
 ## Inverter table
 
-`benches/inverter_current.sp` measures the drain current of each device of the `inverter` cell, with its drawn junction areas, at |VGS| = |VDS| = VIN for VIN of 0.25 V, 0.27 V and 0.30 V. Each device runs with its body at its source and with 0.3 V of forward body bias, the nFET's body above its source and the pFET's below. For the nFET, the gate, drain and VDD sit at VIN, which leaves the pFET off with no voltage across it. For the pFET, the gate, drain and VSS sit at 0 V. The bench reads the current in the drain alone, so a forward-biased source junction adds nothing to it. `python -m pegpump.models.inverter_table --spice build/spice --out build/characterisation` runs it at the nine locked corners, one ngspice run a corner, and `make models` runs it as part of `make`.
+`benches/inverter_current.sp` measures the drain current of each device of the `inverter` cell, with its drawn junction areas, at |VGS| = |VDS| = VIN for VIN of 0.25 V, 0.27 V and 0.30 V. Each device runs with its body at its source and with 0.3 V of forward body bias, the nFET's body above its source and the pFET's below. For the nFET, the gate, drain and VDD sit at VIN, which leaves the pFET off with no voltage across it. For the pFET, the gate, drain and VSS sit at 0 V. The bench reads the current in the drain alone, so a forward-biased source junction adds nothing to it. `python -m pegpump.models.inverter_table --spice build/spice --out build/characterisation` runs it at every project corner, one ngspice run a corner, and `make models` runs it as part of `make`.
 
-The table is the committed view `views/characterisation/inverter.csv`, and a row holds one current.
+The table is the committed view `views/characterisation/inverter.csv`, and a row holds one current. Like the native diode table, it holds every project corner in the order of `pegpump.corners.project()`, the locked corners first.
 
 | Column | Meaning |
 |---|---|
-| `corner` | the locked corner |
+| `corner` | the project corner |
 | `device` | `nfet` or `pfet` |
 | `vin_v` | VIN, the magnitude of both VGS and VDS |
 | `body_bias_v` | 0 for the body at the source, 0.3 for forward bias |
@@ -79,6 +79,37 @@ The currents at tt and ss_cold, in nA per um, are these.
 | ss_cold | nFET | biased | 0.307 | 0.577 | 1.473 |
 | ss_cold | pFET | plain | 1.193 | 2.177 | 5.105 |
 | ss_cold | pFET | biased | 8.995 | 14.68 | 29.26 |
+
+The currents at the six skewed corners, in nA per um, are these.
+
+| Corner | Device | Body | 0.25 V | 0.27 V | 0.30 V |
+|---|---|---|---|---|---|
+| sf_cold | nFET | plain | 0.235 | 0.460 | 1.249 |
+| sf_cold | nFET | biased | 2.369 | 4.380 | 10.84 |
+| sf_cold | pFET | plain | 0.196 | 0.379 | 0.986 |
+| sf_cold | pFET | biased | 1.996 | 3.511 | 7.852 |
+| sf | nFET | plain | 1.789 | 3.127 | 7.152 |
+| sf | nFET | biased | 11.65 | 19.31 | 40.66 |
+| sf | pFET | plain | 4.582 | 7.590 | 15.60 |
+| sf | pFET | biased | 24.53 | 37.46 | 68.35 |
+| sf_hot | nFET | plain | 9.074 | 14.43 | 28.62 |
+| sf_hot | nFET | biased | 41.36 | 62.89 | 116.7 |
+| sf_hot | pFET | plain | 47.30 | 69.19 | 118.9 |
+| sf_hot | pFET | biased | 160.4 | 221.3 | 348.3 |
+| fs_cold | nFET | plain | 0.0171 | 0.0337 | 0.0928 |
+| fs_cold | nFET | biased | 0.213 | 0.400 | 1.023 |
+| fs_cold | pFET | plain | 489.8 | 655.9 | 975.6 |
+| fs_cold | pFET | biased | 1058 | 1320 | 1784 |
+| fs | nFET | plain | 0.200 | 0.353 | 0.826 |
+| fs | nFET | biased | 1.581 | 2.673 | 5.831 |
+| fs | pFET | plain | 1278 | 1564 | 2067 |
+| fs | pFET | biased | 2079 | 2448 | 3071 |
+| fs_hot | nFET | plain | 1.449 | 2.337 | 4.760 |
+| fs_hot | nFET | biased | 7.869 | 12.19 | 23.28 |
+| fs_hot | pFET | plain | 2420 | 2820 | 3490 |
+| fs_hot | pFET | biased | 3310 | 3782 | 4556 |
+
+In this kit, sf gives a fast nFET with a slow pFET and fs the reverse, against the usual reading with the nFET first. At sf the nFET carries more than at tt and the pFET far less, because the kit's `parameters_fet_sf.spice` lowers the nFET's threshold and raises the pFET's in magnitude. A slow nFET with a fast pFET is therefore found at the fs corners. In the cold, the pFET at sf_cold and the nFET at fs_cold carry less than the same device at ss_cold, so ss_cold is not the weakest corner for either device.
 
 `tests/test_inverter_table.py` applies the biased point at 0.27 V at tt to one bare finger of each device, 5 um of nFET and 1 um of pFET without junction areas. Its operating point agrees with the table within 0.1%, against the 1% that the test allows.
 
