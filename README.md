@@ -45,9 +45,9 @@ Four models under `pegpump.models` give the figures that every later simulation 
 | Model | Gives | Committed view |
 |---|---|---|
 | `pv_cell` | the single-diode fit of the published photovoltaic cell, its maximum-power point and KMPP | `views/models/pv_cell.spice`, the fitted cell for benches |
-| `diode_table` | each native diode's forward drop, reverse current and terminal capacitance against cathode voltage at the nine locked corners | `views/characterisation/*.csv` |
-| `inverter_table` | the inverter's nFET and pFET drain current per um at VIN of 0.25 V to 0.30 V, with the body plain and forward-biased, at the nine locked corners | `views/characterisation/inverter.csv` |
-| `dickson` | VOUT of a pump against stages, stage capacitance, clock, swing, parasitic ratio, diode table and load, with its open-circuit voltage and output resistance | none |
+| `diode_table` | each native diode's forward drop, reverse current and terminal capacitance against cathode voltage at the fifteen project corners | `views/characterisation/*.csv` |
+| `inverter_table` | the inverter's nFET and pFET drain current per um at VIN of 0.25 V to 0.30 V, with the body plain and forward-biased, at the fifteen project corners | `views/characterisation/inverter.csv` |
+| `dickson` | VOUT of a pump against stages, stage capacitance, the clocks' frequency, swing, edge time and dead time, parasitic ratio, diode table and load, with its open-circuit voltage and output resistance | none |
 
 ```python
 from pegpump import catalogue

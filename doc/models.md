@@ -1,6 +1,6 @@
 # Hand models
 
-The hand models give the figures that every later simulation of the booster is held to. There are four of them, all under `pegpump.models`. The photovoltaic cell model describes the source that the booster must start from. The native diode table describes the pump's diodes at every project corner, and the inverter table does the same at the locked corners for the devices of the clock chain. The Dickson model predicts the pump's output from the diode table. Each model is held to a second simulation in the tests, so that a change that moves a model away from ngspice fails CI.
+The hand models give the figures that every later simulation of the booster is held to. There are four of them, all under `pegpump.models`. The photovoltaic cell model describes the source that the booster must start from. The native diode table describes the pump's diodes at every project corner, and the inverter table does the same for the devices of the clock chain. The Dickson model predicts the pump's output from the diode table. Each model is held to a second simulation in the tests, so that a change that moves a model away from ngspice fails CI.
 
 ## Photovoltaic cell
 
