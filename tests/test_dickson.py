@@ -165,9 +165,14 @@ def test_tolerance_needs_figures(figures, name):
         dickson.tolerance(*figures)
 
 
-# The second simulations: tt at the clock of the first plan, and ff_hot at 1.7 MHz, the worst miss at the
-# fast clock of the model before it followed each node through the period
-SECOND = [dickson_points.Point("tt", FREQUENCY, LOAD), dickson_points.Point("ff_hot", 1.7e6, LOAD)]
+# The second simulations: tt at the clock of the first plan, the same with the booster's clock shape, and
+# ff_hot at 1.7 MHz, the worst miss at the fast clock of the model before it followed each node through
+# the period
+SECOND = [
+    dickson_points.Point("tt", FREQUENCY, LOAD),
+    dickson_points.Point("tt", FREQUENCY, LOAD, swing=0.95, edge=0.15),
+    dickson_points.Point("ff_hot", 1.7e6, LOAD),
+]
 
 
 @pytest.fixture(scope="module")

@@ -187,7 +187,7 @@ The model agrees at 23 of the 27 points. These four points miss, and each stays 
 
 At the booster's clock shape at tt the model reads 8 mV low, within its 25 mV. Edges of 15% of the period cost 35 mV in ngspice and a swing of 95% costs 48 mV, and both together cost 83 mV.
 
-Two of these points run in CI as the model's second simulations, tt at 500 kHz and ff_hot at 1.7 MHz, the worst miss at the fast clock of the earlier model. `tests/test_dickson.py::test_second_simulation` runs both side by side. It checks that ngspice lies within each point's tolerance and that the model's seven-stage and half-clock figures lie outside it. The tolerance rule has its own tests, with a simulated VOUT just past the tolerance on each side, both orders of the two faulty figures, and missing or garbled figures, which must fail.
+Three of these points run in CI as the model's second simulations. They are tt at 500 kHz with ideal clocks and with the booster's clock shape, and ff_hot at 1.7 MHz, the worst miss at the fast clock of the earlier model. `tests/test_dickson.py::test_second_simulation` runs them side by side. It checks that ngspice lies within each point's tolerance and that the model's seven-stage and half-clock figures lie outside it. The tolerance rule has its own tests, with a simulated VOUT just past the tolerance on each side, both orders of the two faulty figures, and missing or garbled figures, which must fail.
 
 ### Where the model is weak
 
