@@ -8,16 +8,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import catalogue, corners, spice
-from . import diode_table, dickson, dickson_points, pump_bench
+from . import diode_table, dickson_points, pump_bench
 
-# Supply and the booster's clock shape: the swing as a share of VIN and each edge as a share of the period
-VIN = 0.3
+# The booster's clock shape: the swing as a share of VIN and each edge as a share of the period
 SWING = 0.95
 EDGE = 0.15
 
-# Load, output capacitor and the start-up limit of the specification, in SI units
+# Load and the start-up limit of the specification, in SI units
 LOAD = 2e6
-OUTPUT_CAPACITANCE = 1e-9
 LIMIT = 2e-3
 
 # Clocks searched, twenty a decade from 100 kHz to 10 MHz
@@ -27,18 +25,9 @@ CLOCKS = tuple(float(f"{1e5 * 10 ** (step / 20):.3g}") for step in range(41))
 STEPS_AWAY = 3
 
 
-def pump(corner, frequency, table):
-    """The Dickson model of the signed-off pump at a corner and clock, with the booster's clock shape."""
-    return dickson.Pump(
-        stages=catalogue.PUMP.stages,
-        capacitance=catalogue.PUMP.stage_capacitance(corner.mim).to("F").magnitude,
-        frequency=frequency,
-        swing=SWING * VIN,
-        vin=VIN,
-        diode=table[corner.name],
-        edge_time=EDGE / frequency,
-        output_capacitance=OUTPUT_CAPACITANCE,
-    )
+def point(corner, frequency):
+    """The signed-off pump at a corner and clock into the load, with the booster's clock shape."""
+    return dickson_points.Point(corner.name, frequency, LOAD, swing=SWING, edge=EDGE)
 
 
 @dataclass(frozen=True)
@@ -65,7 +54,7 @@ def estimate(corner, frequency, table):
     start-up spends its time. The open-circuit VOUT would not do, because the diodes' drop collapses near
     no current and makes the source look weaker than it is.
     """
-    model = pump(corner, frequency, table)
+    model = point(corner, frequency).model(table)
     try:
         loaded, heavier = model.solve(LOAD).vout, model.solve(LOAD / 2).vout
     except ValueError as error:
@@ -87,7 +76,7 @@ def startup_time(loaded, heavier):
     if heavier / (LOAD / 2) <= loaded / LOAD:
         raise ValueError(f"heavier: {heavier:g} V into half the load gives no more current than {loaded:g} V into the load")
     resistance = (loaded - heavier) / (heavier / (LOAD / 2) - loaded / LOAD)
-    constant = OUTPUT_CAPACITANCE * LOAD * resistance / (LOAD + resistance)
+    constant = dickson_points.OUTPUT_CAPACITANCE * LOAD * resistance / (LOAD + resistance)
     return -constant * math.log(1 - pump_bench.TARGET / loaded)
 
 
@@ -128,11 +117,15 @@ class Search:
     model_index: int
     tried: dict
 
+    def passing(self):
+        """The grid indices whose run reached 1.0 V in time."""
+        return [index for index, outcome in self.tried.items() if not isinstance(outcome, spice.SimulationError) and outcome["time"] is not None]
+
     def next_index(self):
         """The next grid index to try, or None once the floor is found or the search may go no further."""
         if not self.tried:
             return self.model_index
-        passing = [index for index, outcome in self.tried.items() if not isinstance(outcome, spice.SimulationError) and outcome["time"] is not None]
+        passing = self.passing()
         failing = [index for index in self.tried if index not in passing]
         lowest = min(passing) if passing else None
         if lowest is not None:
@@ -147,7 +140,7 @@ class Search:
 
     def floor(self):
         """The grid index of the floor once it lies between a pass and a failure next to it, or None."""
-        passing = [index for index, outcome in self.tried.items() if not isinstance(outcome, spice.SimulationError) and outcome["time"] is not None]
+        passing = self.passing()
         if not passing:
             return None
         lowest = min(passing)
@@ -173,28 +166,6 @@ class Floor:
         return f"{self.corner.name}_{self.steady / 1e3:g}kHz_steady"
 
 
-def startup_run(corner, index):
-    """The start-up run of the signed-off pump at a corner and grid clock."""
-    frequency = CLOCKS[index]
-    return pump_bench.Startup(
-        pump=catalogue.PUMP,
-        corner=corner,
-        frequency=frequency,
-        load=LOAD,
-        vin=VIN,
-        swing=SWING * VIN,
-        edge_time=EDGE / frequency,
-        output_capacitance=OUTPUT_CAPACITANCE,
-        limit=LIMIT,
-    )
-
-
-def steady_run(corner, frequency, table):
-    """The steady run of the signed-off pump at a corner and clock, preset from the model."""
-    point = dickson_points.Point(corner.name, frequency, LOAD, swing=SWING, edge=EDGE)
-    return point.run(point.model(table).solve(LOAD))
-
-
 def study(tables, out, workers=None, names=None):
     """The floor at each corner from the model and from ngspice, with the runs behind them."""
     out = Path(out)
@@ -216,7 +187,7 @@ def study(tables, out, workers=None, names=None):
         wanted = {name: index for name, index in wanted.items() if index is not None}
         if not wanted:
             break
-        jobs = {name: startup_run(searches[name].corner, index).job(out / "runs" / f"{name}_{CLOCKS[index] / 1e3:g}kHz_startup") for name, index in wanted.items()}
+        jobs = {name: point(searches[name].corner, CLOCKS[index]).startup(LIMIT).job(out / "runs" / f"{name}_{CLOCKS[index] / 1e3:g}kHz_startup") for name, index in wanted.items()}
         print(f"clock_floor: round {round_number}: start-up at {', '.join(f'{name} {CLOCKS[index] / 1e3:g} kHz' for name, index in wanted.items())}")
         results = spice.run_all(list(jobs.values()), workers, keep_going=True)
         for (name, index), result in zip(wanted.items(), results):
@@ -236,13 +207,17 @@ def study(tables, out, workers=None, names=None):
         floor = search.floor() if search else None
         steady = CLOCKS[floor] if floor is not None else (CLOCKS[-1] if search is None else None)
         floors.append(Floor(corner, index, made, search, steady))
-    runs = {floor.steady_name(): steady_run(floor.corner, floor.steady, table) for floor in floors if floor.steady is not None}
+    runs = {}
+    for floor in floors:
+        if floor.steady is not None:
+            steady = point(floor.corner, floor.steady)
+            runs[floor.steady_name()] = steady.run(steady.model(table).solve(LOAD))
     print(f"clock_floor: steady runs at {len(runs)} corners")
     outcomes = pump_bench.simulate(runs, out / "runs", workers, keep_going=True)
     for floor in floors:
         if floor.steady is not None:
             floor.settled = outcomes[floor.steady_name()]
-            floor.model_vout = pump(floor.corner, floor.steady, table).solve(LOAD).vout
+            floor.model_vout = point(floor.corner, floor.steady).model(table).solve(LOAD).vout
     return floors
 
 

@@ -81,6 +81,21 @@ class Point:
         )
 
 
+    def startup(self, limit):
+        """The ngspice start-up run of the signed-off pump at this point, from rest, ending at `limit` s."""
+        return pump_bench.Startup(
+            pump=catalogue.PUMP,
+            corner=corners.named(self.corner),
+            frequency=self.frequency,
+            load=self.load,
+            vin=VIN,
+            swing=self.swing * VIN,
+            edge_time=self.edge / self.frequency,
+            output_capacitance=OUTPUT_CAPACITANCE,
+            limit=limit,
+        )
+
+
 # The points of the comparison: the locked corners at two clocks into 2 MOhm, the loads and a slower
 # clock at tt, the ends of the booster's expected clock range, and the booster's clock shape at tt
 POINTS = (
