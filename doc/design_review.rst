@@ -23,8 +23,10 @@ Dickson pump with its guard ring complete the part.
 The primitives of the clock chain exist too. The inverter of
 ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` brings both bodies out, and it is
 drawn alone, at a second size, and in the isolated p-well of a deep n-well
-ring. The tap ring has its n+ kind, and the ``res_xhigh_po`` body-bias
-resistor feeds the isolated p-well. Every cell has a LEF view.
+ring. A two-input NOR of the same devices, with both bodies out, is drawn
+for the non-overlap generator. The tap ring has its n+ kind, and the
+``res_xhigh_po`` body-bias resistor feeds the isolated p-well. Every cell
+has a LEF view.
 
 The checks that run on these cells are the kit's DRC in KLayout and Magic,
 LVS in netgen, parasitic extraction, the LEF check, the read-back of each

@@ -1,6 +1,6 @@
 """The cells that pegpump builds"""
 
-from .cells import BodyBias, DicksonPump, DnwRing, Inverter, IsolatedInverter, MimArray, NativeDiode, TapRing
+from .cells import BodyBias, DicksonPump, DnwRing, Inverter, IsolatedInverter, MimArray, NativeDiode, Nor, TapRing
 from .units import um
 
 # Diode of the pump: 200 um of nfet_05v0_nvt at 0.9 um, as eight fingers of 25 um
@@ -33,6 +33,9 @@ LARGE_INVERTER = Inverter(
 # The small inverter with its nFET in an isolated p-well
 ISOLATED_INVERTER = IsolatedInverter(name="inverter_isolated", inverter=INVERTER)
 
+# NOR of the non-overlap generator, with the inverter's finger sizes and two nFET fingers for each input
+NOR = Nor(name="nor", nfet_width=5 * um, nfet_fingers=2, pfet_width=1 * um, pfet_fingers=1, length=0.35 * um)
+
 # The feed of a p-well holding 1,000 um of nFET: res_xhigh_po of the narrowest width in series
 # segments, as many as the body-bias leakage run asks for at ff and 80 C
 BODY_BIAS = BodyBias(name="body_bias", width=0.35 * um, length=20 * um, segments=25)
@@ -47,6 +50,7 @@ CELLS = [
     INVERTER,
     LARGE_INVERTER,
     ISOLATED_INVERTER,
+    NOR,
     BODY_BIAS,
     PUMP,
 ]

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from pegpump.cells import BodyBias, DnwRing, Inverter, MimArray, NativeDiode, TapRing
+from pegpump.cells import BodyBias, DnwRing, Inverter, MimArray, NativeDiode, Nor, TapRing
 from pegpump.tech import sky130
 from pegpump.units import registry, um
 
@@ -15,6 +15,7 @@ DIODE = {"name": "diode", "width": 1 * um, "length": 1 * um, "fingers": 2, "devi
 DIODE_03V3 = {**DIODE, "length": 0.5 * um, "device": "nfet_03v3_nvt"}
 ARRAY = {"name": "array", "unit_width": 10 * um, "unit_length": 10 * um, "rows": 1, "columns": 2}
 INVERTER = {"name": "inverter", "nfet_width": 2 * um, "nfet_fingers": 2, "pfet_width": 1 * um, "pfet_fingers": 1, "length": 0.35 * um}
+NOR = {"name": "nor", "nfet_width": 2 * um, "nfet_fingers": 1, "pfet_width": 1 * um, "pfet_fingers": 1, "length": 0.35 * um}
 RESISTOR = {"name": "resistor", "width": 0.35 * um, "length": 10 * um, "segments": 2}
 RING = {"name": "ring", "inner_width": 5 * um, "inner_height": 5 * um}
 
@@ -29,6 +30,9 @@ RANGES = [
     (Inverter, INVERTER, "nfet_01v8_lvt", "length", "length"),
     (Inverter, INVERTER, "nfet_01v8_lvt", "nfet_width", "width"),
     (Inverter, INVERTER, "pfet_01v8_lvt", "pfet_width", "width"),
+    (Nor, NOR, "nfet_01v8_lvt", "length", "length"),
+    (Nor, NOR, "nfet_01v8_lvt", "nfet_width", "width"),
+    (Nor, NOR, "pfet_01v8_lvt", "pfet_width", "width"),
     (BodyBias, RESISTOR, "res_xhigh_po", "length", "length"),
     (BodyBias, RESISTOR, "res_xhigh_po", "width", "width"),
 ]
@@ -94,6 +98,11 @@ def test_range_one_step_past_fails(cls, base, device, field, side):
         (Inverter, INVERTER, "nfet_fingers", 0),
         (Inverter, INVERTER, "pfet_width", 1.0025 * um),
         (Inverter, INVERTER, "kit", "nokit"),
+        (Nor, NOR, "nfet_width", 2),
+        (Nor, NOR, "nfet_fingers", 0),
+        (Nor, NOR, "pfet_fingers", 1.5),
+        (Nor, NOR, "length", 0.3525 * um),
+        (Nor, NOR, "kit", "nokit"),
         (BodyBias, RESISTOR, "width", 0.5 * um),
         (BodyBias, RESISTOR, "width", 0.7 * um),
         (BodyBias, RESISTOR, "segments", 0),

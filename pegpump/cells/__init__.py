@@ -7,6 +7,7 @@ from .inverter import Inverter
 from .isolated_inverter import IsolatedInverter
 from .mim_array import MimArray
 from .native_diode import NativeDiode
+from .nor import Nor
 from .tap_ring import TapRing
 
-__all__ = ["BodyBias", "DicksonPump", "DnwRing", "Inverter", "IsolatedInverter", "MimArray", "NativeDiode", "TapRing"]
+__all__ = ["BodyBias", "DicksonPump", "DnwRing", "Inverter", "IsolatedInverter", "MimArray", "NativeDiode", "Nor", "TapRing"]

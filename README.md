@@ -15,10 +15,11 @@ pegpump is a Python library of SKY130 layout primitives and the low-voltage boos
 | `inverter` | `nfet_01v8_lvt` of four fingers of 5 um and `pfet_01v8_lvt` of 1 um, both at 0.35 um, with each body on a port of its own | IN, OUT, VDD, VSS, PWELL, NWELL |
 | `inverter_large` | the same generator with nine nFET fingers of 8 um and three pFET fingers of 1.2 um at 0.5 um | IN, OUT, VDD, VSS, PWELL, NWELL |
 | `inverter_isolated` | `inverter` in the isolated p-well of a `dnw_ring`, its n-well joined to the deep n-well | IN, OUT, VDD, VSS, PWELL, DNW |
+| `nor` | a two-input NOR of `nfet_01v8_lvt` with two fingers of 5 um for each input and one series stack of `pfet_01v8_lvt` of 1 um, all at 0.35 um, with each body on a port of its own | A, B, OUT, VDD, VSS, PWELL, NWELL |
 | `body_bias` | `res_xhigh_po` of 0.35 um in 25 segments of 20 um, from a supply to a p-well, over substrate tied by a p+ ring | SUPPLY, PWELL, VSS |
 | `dickson_pump` | nine `native_diode_05v0` and eight `mim_array` stages of 10 pF, inside a closed guard ring | IN, CLK1, CLK2, OUT, VSS |
 
-Every port is labelled on metal in the cell's top level. Every transistor's SPICE line carries its junction areas and perimeters (ad, as, pd, ps) from the drawn geometry. The MIM array reports its modelled capacitance with `capacitance("tt")` and `capacitance("low")`. `doc/primitives.md` describes the inverter, the rings and the body-bias resistor.
+Every port is labelled on metal in the cell's top level. Every transistor's SPICE line carries its junction areas and perimeters (ad, as, pd, ps) from the drawn geometry. The MIM array reports its modelled capacitance with `capacitance("tt")` and `capacitance("low")`. `doc/primitives.md` describes the inverter, the NOR, the rings and the body-bias resistor.
 
 ## Using the library
 

@@ -1,6 +1,6 @@
 # Primitives of the clock chain
 
-The ring oscillator, the non-overlap generator and the clock buffers are built from four primitives. The `inverter` gives the gain, the `dnw_ring` isolates the p-well under its nFETs, the `body_bias` resistor feeds that p-well from VIN, and the tap rings tie wells and substrate. Each is a cell object in `pegpump.cells`, and its generator writes the SPICE, GDS and LEF views from the same object. The catalogue in `pegpump.catalogue` holds an instance of each, and sign-off checks every one.
+The ring oscillator, the non-overlap generator and the clock buffers are built from five primitives. The `inverter` gives the gain, the `nor` holds the two clock phases apart in the non-overlap generator, the `dnw_ring` isolates the p-well under its nFETs, the `body_bias` resistor feeds that p-well from VIN, and the tap rings tie wells and substrate. Each is a cell object in `pegpump.cells`, and its generator writes the SPICE, GDS and LEF views from the same object. The catalogue in `pegpump.catalogue` holds an instance of each, and sign-off checks every one.
 
 ## Inverter
 
@@ -38,6 +38,34 @@ The inverter table in the hand models guide gives the devices' currents per um a
 | DNW | the deep n-well and the pFET's n-well |
 
 In the booster, DNW sits at VIN, so the p-well junction to the deep n-well is never forward-biased, and PWELL is fed from VIN through `body_bias`. The substrate outside the deep n-well has no tap in this cell. The cell that places it ties the substrate.
+
+## Two-input NOR
+
+`Nor` draws a two-input NOR of the inverter's devices, `nfet_01v8_lvt` and `pfet_01v8_lvt` at one gate length, with each body on a port of its own. Its rows, buses and taps lie where an inverter of twice its fingers puts them, so a NOR and an inverter of the same finger widths line up in one row.
+
+The nFET row holds the fingers of both inputs in parallel between OUT and VSS. The pFET row holds series stacks. Each stack runs from VDD through the gate of A to a middle diffusion, and on through the gate of B to OUT. Each stack is the mirror of the one before it, so that neighbouring stacks share their VDD or OUT diffusion. The middle diffusion has no contact, and in the SPICE view the middle of stack n is the internal net MIDn.
+
+The gates of both rows take their inputs in the order A, B, B, A from the left, repeating, so each column of gates carries one input. Between the rows, the poly contacts of each column are joined on li and reach the met1 bus of their input. Bus A lies over the nFET's contacts and runs out to the cell's left edge. Bus B lies over the pFET's contacts and runs out to the right edge. A router can therefore reach each input on met1 from outside the cell. The sources run out to VSS and VDD, and the drains of both rows climb by via1 to one met2 plate, OUT, as in the inverter.
+
+| Port | Metal | Meaning |
+|---|---|---|
+| A | met1 | the lower bus between the rows, open to the cell's left edge |
+| B | met1 | the upper bus between the rows, open to the cell's right edge |
+| OUT | met2 | the nFET drains and the ends of the stacks |
+| VDD | met1 | the pFET stacks' sources |
+| VSS | met1 | the nFET sources |
+| PWELL | met1 | nFET body, the p+ strip |
+| NWELL | met1 | pFET body, the n+ strip |
+
+| Field | Meaning |
+|---|---|
+| `nfet_width`, `nfet_fingers` | width of one nFET finger and the number of fingers of each input |
+| `pfet_width`, `pfet_fingers` | width of one pFET finger and the number of stacks, which is also the number of pFET fingers of each input |
+| `length` | gate length of both devices, 0.35 um at least |
+
+The SPICE view gives each finger as its own instance with the junction areas and perimeters of its drawn diffusions, as the inverter's does. `pins()` gives each port's metal and labelled box, and `outline()` gives the cell's outer edges, both in um in the cell's own coordinates.
+
+The catalogue's `nor` has two nFET fingers of 5 um and one pFET stack of 1 um for each input, at 0.35 um, so its rows match those of `inverter`.
 
 ## Tap rings
 
