@@ -1,6 +1,6 @@
 """The cells that pegpump builds"""
 
-from .cells import BodyBias, DicksonPump, DnwRing, Inverter, IsolatedInverter, MimArray, NativeDiode, Nor, TapRing
+from .cells import BodyBias, ClockBuffer, DicksonPump, DnwRing, Inverter, IsolatedInverter, MimArray, NativeDiode, Nor, RingOscillator, TapRing
 from .units import um
 
 # Diode of the pump: 200 um of nfet_05v0_nvt at 0.9 um, as eight fingers of 25 um
@@ -40,6 +40,28 @@ NOR = Nor(name="nor", nfet_width=5 * um, nfet_fingers=2, pfet_width=1 * um, pfet
 # segments, as many as the body-bias leakage run asks for at ff and 80 C
 BODY_BIAS = BodyBias(name="body_bias", width=0.35 * um, length=20 * um, segments=25)
 
+# The clock chain's sizes are provisional, until simulation of the chain settles them.
+
+# Ring oscillator of three inverters of one nFET finger of 5 um
+RING_INVERTER = Inverter(
+    name="ring_inverter", nfet_width=5 * um, nfet_fingers=1, pfet_width=1 * um, pfet_fingers=1, length=0.35 * um
+)
+RING_OSCILLATOR = RingOscillator(name="ring_oscillator", inverter=RING_INVERTER)
+
+# Clock buffer of four stages, each four times the last: a small input inverter, then one, four and
+# sixteen copies of an inverter four times its size
+BUFFER_INPUT_INVERTER = Inverter(
+    name="buffer_input_inverter", nfet_width=5 * um, nfet_fingers=2, pfet_width=1 * um, pfet_fingers=1, length=0.35 * um
+)
+BUFFER_INVERTER = Inverter(
+    name="buffer_inverter", nfet_width=5 * um, nfet_fingers=8, pfet_width=1 * um, pfet_fingers=2, length=0.35 * um
+)
+BUFFER = ClockBuffer(
+    name="clock_buffer",
+    inverters=(BUFFER_INPUT_INVERTER, BUFFER_INVERTER, BUFFER_INVERTER, BUFFER_INVERTER),
+    copies=(1, 1, 4, 16),
+)
+
 CELLS = [
     PUMP_DIODE,
     RIVAL_DIODE,
@@ -53,4 +75,6 @@ CELLS = [
     NOR,
     BODY_BIAS,
     PUMP,
+    RING_OSCILLATOR,
+    BUFFER,
 ]

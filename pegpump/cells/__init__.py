@@ -1,6 +1,7 @@
 """pegpump cells"""
 
 from .body_bias import BodyBias
+from .clock_buffer import ClockBuffer
 from .dickson_pump import DicksonPump
 from .dnw_ring import DnwRing
 from .inverter import Inverter
@@ -8,6 +9,19 @@ from .isolated_inverter import IsolatedInverter
 from .mim_array import MimArray
 from .native_diode import NativeDiode
 from .nor import Nor
+from .ring_oscillator import RingOscillator
 from .tap_ring import TapRing
 
-__all__ = ["BodyBias", "DicksonPump", "DnwRing", "Inverter", "IsolatedInverter", "MimArray", "NativeDiode", "Nor", "TapRing"]
+__all__ = [
+    "BodyBias",
+    "ClockBuffer",
+    "DicksonPump",
+    "DnwRing",
+    "Inverter",
+    "IsolatedInverter",
+    "MimArray",
+    "NativeDiode",
+    "Nor",
+    "RingOscillator",
+    "TapRing",
+]

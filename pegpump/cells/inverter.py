@@ -122,6 +122,22 @@ class Inverter(Cell):
         _, ntap = self.body_taps()
         return -enclosure, bottom, self.span(self.pfet_fingers) + enclosure, ntap[3] + enclosure
 
+    def output_plate(self):
+        """The met2 plate over every drain."""
+        return 0.0, 0.0, self.width, self.pfet_bottom + self.um["pfet_width"]
+
+    def pins(self):
+        """Each port's metal and box, um, as the layout labels it: {port: (metal, (left, bottom, right, top))}."""
+        ptap, ntap = self.body_taps()
+        return {
+            "IN": ("met1", self.input_bus()),
+            "OUT": ("met2", self.output_plate()),
+            "VDD": ("met1", self.supply_bus()),
+            "VSS": ("met1", self.ground_bus()),
+            "PWELL": ("met1", ptap),
+            "NWELL": ("met1", ntap),
+        }
+
     def outline(self):
         """The cell's outer edges, um: the taps' implants and the n-well."""
         ptap, _ = self.body_taps()
@@ -215,7 +231,7 @@ class Inverter(Cell):
         canvas.box("lvtn", first - threshold, -threshold, last + threshold, top + threshold)
 
         # draw the output plate over every drain
-        canvas.box("met2", 0.0, 0.0, self.width, top)
+        canvas.box("met2", *self.output_plate())
 
         # draw the body taps and the pFET's n-well
         for box, implant in zip(self.body_taps(), ("psdm", "nsdm")):
@@ -229,10 +245,5 @@ class Inverter(Cell):
         canvas.box("nwell", *self.nwell())
 
         # label the ports
-        ptap, ntap = self.body_taps()
-        canvas.label("met1", "IN", *self.input_bus())
-        canvas.label("met2", "OUT", 0.0, 0.0, self.width, top)
-        canvas.label("met1", "VDD", *self.supply_bus())
-        canvas.label("met1", "VSS", *self.ground_bus())
-        canvas.label("met1", "PWELL", *ptap)
-        canvas.label("met1", "NWELL", *ntap)
+        for port, (metal, box) in self.pins().items():
+            canvas.label(metal, port, *box)

@@ -65,17 +65,9 @@ class IsolatedInverter(Cell):
         canvas.place(self.inverter.layout(library), x, y)
 
         # label the inverter's ports in this cell
-        inverter = self.inverter
-        ptap, _ = inverter.body_taps()
-        (_, _, _, top) = inverter.input_bus()
-        plate_top = inverter.pfet_bottom + inverter.um["pfet_width"]
-        boxes = {
-            "IN": ("met1", inverter.input_bus()),
-            "OUT": ("met2", (0.0, 0.0, inverter.width, plate_top)),
-            "VDD": ("met1", inverter.supply_bus()),
-            "VSS": ("met1", inverter.ground_bus()),
-        }
-        for port, (metal, (left, bottom, right, top)) in boxes.items():
+        pins = self.inverter.pins()
+        for port in ("IN", "OUT", "VDD", "VSS"):
+            metal, (left, bottom, right, top) = pins[port]
             canvas.label(metal, port, left + x, bottom + y, right + x, top + y)
 
         # label the ring's ports

@@ -1,0 +1,286 @@
+"""Clock chain cells"""
+
+import dataclasses
+from collections import Counter
+
+import klayout.db as db
+import pytest
+
+from pegpump import builder, catalogue
+from pegpump.cells import ClockBuffer, Inverter, RingOscillator
+from pegpump.cells.gate_row import Gate, GateRow
+from pegpump.checks.view_readback import check
+from pegpump.tech import sky130
+from pegpump.units import um
+
+RING = catalogue.RING_OSCILLATOR
+BUFFER = catalogue.BUFFER
+NFET, PFET = (sky130.DEVICES[device].model for device in ("nfet_01v8_lvt", "pfet_01v8_lvt"))
+
+# Inverters of the catalogue, each drawn on its own or inside a clock chain cell
+INVERTERS = [catalogue.INVERTER, catalogue.LARGE_INVERTER, catalogue.RING_INVERTER, catalogue.BUFFER_INPUT_INVERTER, catalogue.BUFFER_INVERTER]
+
+# A row of gates of unlike heights: a pFET row wider than the nFET's, a tall nFET, and odd fingers
+TALL = Inverter(name="tall_inverter", nfet_width=20 * um, nfet_fingers=3, pfet_width=2.5 * um, pfet_fingers=4, length=0.5 * um)
+WIDE_PFET = Inverter(name="wide_pfet_inverter", nfet_width=1 * um, nfet_fingers=1, pfet_width=1 * um, pfet_fingers=3, length=0.35 * um)
+MIXED = ClockBuffer(name="buffer_mixed", inverters=(WIDE_PFET, catalogue.LARGE_INVERTER, TALL, catalogue.RING_INVERTER), copies=(1, 2, 1, 3))
+
+
+def subcircuits(text):
+    """Each subcircuit of a SPICE text: {name: (ports, [instance lines as word lists])}."""
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            current = words[1]
+            found[current] = (words[2:], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current and words[0].startswith("X"):
+            found[current][1].append(words)
+    return found
+
+
+def transistors(cell):
+    """Every transistor of a cell with its terminals on the top level's nets: [(model, drain, gate, source, body)]."""
+    blocks = subcircuits(cell.spice())
+
+    # expand each instance of a subcircuit into its own transistors, naming inner nets by their path
+    def expand(name, nets, path):
+        _, lines = blocks[name]
+        found = []
+        for words in lines:
+            terminals = [word for word in words[1:] if "=" not in word]
+            model, terminals = terminals[-1], terminals[:-1]
+            local = [nets.get(net, path + net) for net in terminals]
+            if model in blocks:
+                found += expand(model, dict(zip(blocks[model][0], local)), f"{path}{words[0]}/")
+            else:
+                found.append((model, *local))
+        return found
+
+    return expand(cell.name, {}, "")
+
+
+def instances(cell):
+    """The cell's own instances as {instance: {port of the gate: net}}."""
+    blocks = subcircuits(cell.spice())
+    _, lines = blocks[cell.name]
+    return {words[0]: dict(zip(blocks[words[-1]][0], words[1:-1])) for words in lines}
+
+
+def count(devices, terminal, model):
+    """How many transistors of a model have each net on a terminal, 1 drain, 2 gate, 3 source, 4 body."""
+    return Counter(device[terminal] for device in devices if device[0] == model)
+
+
+def test_ring_is_an_odd_loop():
+    gates = instances(RING)
+    print("\n".join(f"{name}: {nets}" for name, nets in gates.items()))
+
+    # follow the ring from OUT until it closes
+    drivers = {nets["OUT"]: name for name, nets in gates.items()}
+    loads = {nets["IN"]: name for name, nets in gates.items()}
+    assert len(drivers) == len(loads) == len(gates), "a node has two drivers or two loads"
+    net, steps = "OUT", 0
+    while True:
+        net = gates[loads[net]]["OUT"]
+        steps += 1
+        if net == "OUT":
+            break
+        assert steps < len(gates), "the ring does not close"
+    print(f"the ring closes after {steps} inverters")
+    assert steps == len(gates) == 3 and steps % 2 == 1
+    assert all(nets.get("NWELL") == "VDD" for nets in gates.values())
+
+
+def test_ring_devices_per_net():
+    devices = transistors(RING)
+    fingers = RING.inverter.nfet_fingers, RING.inverter.pfet_fingers
+    for net in ("OUT", "N1", "N2"):
+        drains = count(devices, 1, NFET)[net], count(devices, 1, PFET)[net]
+        gates = count(devices, 2, NFET)[net], count(devices, 2, PFET)[net]
+        print(f"{RING.name} {net}: drains {drains}, gates {gates}")
+        assert drains == gates == fingers
+
+
+def test_buffer_stages_drive_the_next():
+    gates = list(instances(BUFFER).values())
+
+    # split the instances into their stages
+    stages, start = [], 0
+    for copies in BUFFER.copies:
+        stages.append(gates[start:start + copies])
+        start += copies
+    assert start == len(gates)
+    for index, stage in enumerate(stages):
+        inputs, outputs = {nets["IN"] for nets in stage}, {nets["OUT"] for nets in stage}
+        print(f"stage {index + 1}: {len(stage)} copies from {inputs} to {outputs}")
+        assert len(inputs) == len(outputs) == 1
+        if index == 0:
+            assert inputs == {"IN"}
+        else:
+            assert inputs == {stages[index - 1][0]["OUT"]}
+    assert outputs == {"OUT"}
+
+
+def test_buffer_devices_per_net():
+    devices = transistors(BUFFER)
+    nodes = ["IN"] + [f"N{index}" for index in range(1, len(BUFFER.copies))] + ["OUT"]
+    for index, net in enumerate(nodes):
+        # count the fingers of the stage that drives the net and of the one that it drives
+        driven = (0, 0) if index == 0 else (BUFFER.copies[index - 1] * BUFFER.inverters[index - 1].nfet_fingers, BUFFER.copies[index - 1] * BUFFER.inverters[index - 1].pfet_fingers)
+        load = (0, 0) if index == len(BUFFER.copies) else (BUFFER.copies[index] * BUFFER.inverters[index].nfet_fingers, BUFFER.copies[index] * BUFFER.inverters[index].pfet_fingers)
+        drains = count(devices, 1, NFET)[net], count(devices, 1, PFET)[net]
+        gates = count(devices, 2, NFET)[net], count(devices, 2, PFET)[net]
+        print(f"{BUFFER.name} {net}: drains {drains}, gates {gates}")
+        assert drains == driven and gates == load
+
+
+@pytest.mark.parametrize("cell", [RING, BUFFER, MIXED], ids=lambda cell: cell.name)
+def test_bodies_and_sources(cell):
+    devices = transistors(cell)
+    nfets = [device for device in devices if device[0] == NFET]
+    pfets = [device for device in devices if device[0] == PFET]
+    print(f"{cell.name}: {len(nfets)} nFETs, {len(pfets)} pFETs")
+    assert len(nfets) + len(pfets) == len(devices)
+    assert {(device[3], device[4]) for device in nfets} == {("VSS", "PWELL")}
+    assert {(device[3], device[4]) for device in pfets} == {("VDD", "VDD")}
+    assert "m=" not in cell.spice()
+
+
+@pytest.mark.parametrize(
+    "cls, fields, reason",
+    [
+        (RingOscillator, {"name": "ring", "inverter": "ring_inverter"}, "inverter:"),
+        (RingOscillator, {"name": "ring 2", "inverter": catalogue.RING_INVERTER}, "name:"),
+        (ClockBuffer, {"name": "buffer", "inverters": [catalogue.RING_INVERTER], "copies": (1,)}, "inverters:"),
+        (ClockBuffer, {"name": "buffer", "inverters": (), "copies": ()}, "inverters:"),
+        (ClockBuffer, {"name": "buffer", "inverters": (catalogue.RING_INVERTER,), "copies": (1, 2)}, "copies:"),
+        (ClockBuffer, {"name": "buffer", "inverters": (catalogue.RING_INVERTER,), "copies": (0,)}, "copies:"),
+        (ClockBuffer, {"name": "buffer", "inverters": (catalogue.RING_INVERTER,), "copies": (True,)}, "copies:"),
+        (ClockBuffer, {"name": "buffer", "inverters": (catalogue.RING_INVERTER, "buffer_inverter"), "copies": (1, 1)}, "inverters:"),
+        (
+            ClockBuffer,
+            {"name": "buffer", "inverters": (catalogue.RING_INVERTER, dataclasses.replace(catalogue.RING_INVERTER, nfet_fingers=2)), "copies": (1, 1)},
+            "ring_inverter:",
+        ),
+    ],
+    ids=["not_inverter", "bad_name", "list", "no_stage", "copies_mismatch", "zero_copies", "bool_copies", "stage_not_inverter", "name_clash"],
+)
+def test_bad_field(cls, fields, reason):
+    with pytest.raises(ValueError) as error:
+        cls(**fields)
+    print(f"{cls.__name__}: {error.value}")
+    assert str(error.value).startswith(reason)
+
+
+@dataclasses.dataclass(frozen=True)
+class SharedInputs(Inverter):
+    """An inverter that claims to bring two inputs out on the same bus, to trip the row's crossing check."""
+
+    @property
+    def ports(self):
+        return ("A", "B", "OUT", "VDD", "VSS", "PWELL", "NWELL")
+
+    def pins(self):
+        pins = super().pins()
+        return {"A": pins["IN"], "B": pins["IN"], **{port: pins[port] for port in self.ports[2:]}}
+
+
+@dataclasses.dataclass(frozen=True)
+class Pair(GateRow):
+    """One gate of two inputs in a row."""
+
+    name: str
+    gate: object
+    kit: str = "sky130"
+
+    @property
+    def ports(self):
+        return ("A", "B", "OUT", "VDD", "VSS", "PWELL")
+
+    def check(self):
+        self.check_gates()
+
+    def gates(self):
+        return [Gate(self.gate, {"A": "A", "B": "B", "OUT": "OUT"})]
+
+
+def test_crossing_leads_refused():
+    gate = SharedInputs(name="shared", nfet_width=1 * um, nfet_fingers=1, pfet_width=1 * um, pfet_fingers=1, length=0.35 * um)
+    with pytest.raises(ValueError) as error:
+        Pair(name="pair", gate=gate)
+    print(f"refused: {error.value}")
+    assert "cross" in str(error.value)
+
+
+def pin_shapes(gds, name):
+    """Each pin text of a cell's top level with the box of its pin shape, um: {text: (metal, box)}."""
+    library = db.Layout()
+    library.read(str(gds))
+    top = library.cell(name)
+    found = {}
+    for metal in sky130.LEF_LAYERS:
+        index = library.find_layer(*sky130.LAYERS[metal + "_pin"])
+        if index is None:
+            continue
+        boxes = [shape.box for shape in top.shapes(index).each(db.Shapes.SBoxes)]
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            box = next(box for box in boxes if box.contains(shape.text_pos))
+            found[shape.text_string] = (metal, tuple(round(value * library.dbu, 3) for value in (box.left, box.bottom, box.right, box.top)))
+    return found
+
+
+@pytest.mark.parametrize("cell", INVERTERS + [RING, BUFFER], ids=lambda cell: cell.name)
+def test_pins_are_the_labels(cell, tmp_path):
+    _, gds, _ = builder.build(cell, tmp_path)
+    drawn = pin_shapes(gds, cell.name)
+    pins = {port: (metal, tuple(round(value, 3) for value in box)) for port, (metal, box) in cell.pins().items()}
+    for port, (metal, box) in pins.items():
+        print(f"{cell.name}: {port} on {metal} at {box}, drawn {drawn.get(port)}")
+    assert pins == drawn
+
+
+def merged(gds, name, metal):
+    """A metal's drawn shapes, flattened and merged."""
+    library = db.Layout()
+    library.read(str(gds))
+    index = library.find_layer(*sky130.LAYERS[metal])
+    return library, db.Region(library.cell(name).begin_shapes_rec(index)).merged()
+
+
+def piece(region, box, dbu):
+    """The merged polygon that overlaps a box in um."""
+    probe = db.Region(db.Box(*(round(value / dbu) for value in box)))
+    found = [polygon for polygon in region.each() if not (db.Region(polygon) & probe).is_empty()]
+    assert len(found) == 1, f"{len(found)} pieces overlap {box}"
+    return found[0]
+
+
+@pytest.mark.parametrize("cell", [RING, BUFFER, MIXED], ids=lambda cell: cell.name)
+def test_supplies_joined_on_met1(cell, tmp_path):
+    _, gds, _ = builder.build(cell, tmp_path)
+    library, met1 = merged(gds, cell.name, "met1")
+    plan, dbu = cell.plan, library.dbu
+    rail = piece(met1, plan.rail, dbu)
+    band = piece(met1, cell.pins()["PWELL"][1], dbu)
+    assert rail != band
+
+    # every gate's VDD bus and n+ strip lie on the rail's met1, and its p+ strip on the p+ ring's
+    for index, pins in enumerate(plan.pins):
+        print(f"{cell.name} gate {index + 1}: VDD, NWELL and PWELL at {pins['VDD'][1]}, {pins['NWELL'][1]}, {pins['PWELL'][1]}")
+        assert piece(met1, pins["VDD"][1], dbu) == rail
+        assert piece(met1, pins["NWELL"][1], dbu) == rail
+        assert piece(met1, pins["PWELL"][1], dbu) == band
+
+
+def test_large_final_stage_builds(tmp_path):
+    cell = dataclasses.replace(BUFFER, name="buffer_64", copies=BUFFER.copies[:-1] + (64,))
+    print(f"building {cell.name} with {sum(cell.copies)} inverters")
+    builder.build(cell, tmp_path)
+    assert check(cell, tmp_path) == []
+    gates = instances(cell)
+    assert sum(nets["OUT"] == "OUT" for nets in gates.values()) == 64

@@ -21,6 +21,8 @@ The ring oscillator, the non-overlap generator and the clock buffers are built f
 | `pfet_width`, `pfet_fingers` | the same for the pFET |
 | `length` | gate length of both devices, 0.35 um at least |
 
+`pins()` gives the metal and box of each port's label in the cell's own um coordinates. The cells of the clock chain read it to wire their gates.
+
 The SPICE view gives each finger as its own instance, with the junction areas and perimeters of its drawn source and drain. A diffusion between two fingers is split between them. Because the bodies are ports, you can bias the nFET's p-well forward and tie the n-well apart from the pFET's source.
 
 The catalogue holds two sizes. `inverter` has four nFET fingers of 5 um and one pFET finger of 1 um at 0.35 um, the clock chain's kind of inverter with an nFET 20 times the pFET's width. `inverter_large` has nine nFET fingers of 8 um and three pFET fingers of 1.2 um at 0.5 um, so that sign-off also sees an odd finger count and a pFET row of several fingers.

@@ -1,0 +1,90 @@
+# Cells of the clock chain
+
+The booster's clock chain is a three-stage ring oscillator, a two-phase non-overlap generator and one clock buffer for each phase. Each of these cells is a row of primitive gates, `Inverter` cells so far, inside one deep n-well ring, so that every nFET of the cell sits in one isolated p-well. A separate `body_bias` resistor feeds that p-well through the cell's PWELL port. Each cell is a frozen dataclass in `pegpump.cells`, and its generator writes the SPICE, GDS and LEF views from the same object.
+
+## Ring oscillator
+
+`RingOscillator` places three copies of one inverter in a loop. Each inverter drives the next and the last drives the first, so the loop inverts and oscillates. OUT is the node from the third inverter back to the first, and the other two nodes are N1 and N2 inside the cell.
+
+| Port | Meaning |
+|---|---|
+| OUT | one node of the ring |
+| VDD | the pFETs' sources, their n-wells and the deep n-well |
+| VSS | the nFETs' sources and the substrate ring |
+| PWELL | the isolated p-well, the nFETs' body |
+
+| Field | Meaning |
+|---|---|
+| `inverter` | the `Inverter` of every stage |
+
+## Clock buffer
+
+`ClockBuffer` is a chain of inverter stages. Stage i is `copies[i]` instances of `inverters[i]` side by side, all on the same input and output. A large stage is therefore many small inverters, never one inverter with a multiplier. The first stage takes IN and the last drives OUT. The nodes between stages are N1, N2 and so on.
+
+| Port | Meaning |
+|---|---|
+| IN | the first stage's input |
+| OUT | the last stage's output |
+| VDD, VSS, PWELL | as in the ring oscillator |
+
+| Field | Meaning |
+|---|---|
+| `inverters` | a tuple of one `Inverter` for each stage |
+| `copies` | a tuple of the number of instances in each stage |
+
+The buffer has as many stages as `inverters` has entries. An odd number of stages inverts the clock and an even number keeps its polarity.
+
+## Catalogue sizes
+
+The catalogue's sizes are provisional, until simulation of the chain settles them. Every inverter has a gate length of 0.35 um, and you can change any of these sizes without touching the generators.
+
+| Inverter | nFET | pFET | Used in |
+|---|---|---|---|
+| `ring_inverter` | one finger of 5 um | one finger of 1 um | all three stages of `ring_oscillator` |
+| `buffer_input_inverter` | two fingers of 5 um | one finger of 1 um | stage 1 of `clock_buffer` |
+| `buffer_inverter` | eight fingers of 5 um | two fingers of 1 um | stage 2 once, stage 3 four times and stage 4 sixteen times |
+
+Each stage of `clock_buffer` is four times the one before it, and the buffer has four stages, so it keeps the clock's polarity. The second review of the plan asks for each stage to be about twice the last, with stages added to keep the final size and polarity (`doc/design_review.rst`, buffer ratio case). The provisional sizes don't follow that rule yet, so the clock buffer's row stays in `signoff/pending` until the sizes are settled.
+
+## Layout
+
+The three cells share one layout generator, `GateRow` in `pegpump/cells/gate_row.py`. It places the gates in a row from left to right, in the order of the netlist.
+
+### Wells and rings
+
+The gates stand inside the inner box of a `DnwRing`. Each gate's n-well lies over the deep n-well and joins it. A p+ substrate ring encloses the deep n-well ring 0.4 um outside it and ties the substrate outside every deep n-well to VSS. From the inside outwards you therefore find the gates, the p+ ring of the isolated p-well, the n-well ring with its n+ tap ring, and the substrate ring.
+
+### Supplies and bodies
+
+The gates stand with their p+ strips level. A met1 band joins the strips to the bottom of the p+ ring, which carries PWELL. Met2 straps run down from each gate's VSS bus, across the p+ ring and the n+ ring, to the substrate ring. Neighbouring VSS buses that lie level are also joined on met1.
+
+Gates of different heights have their supply buses at different heights. Met1 straps therefore run up from each gate's VDD bus and n+ strip to a VDD rail over the tallest gate, and met2 straps join the rail to the n+ ring of the deep n-well. So every gate's n-well and the deep n-well sit at VDD, which is VIN in the booster. Every strap is cut into pieces no wider than 2 um, so that no strap counts as wide metal under the spacing rules.
+
+A p+ tap column stands in the middle of each gap between gates, from the p+ ring up to the top of the tallest gate. The columns keep every nFET within the latch-up rule's reach of a tap, however wide its fingers are.
+
+### Signals
+
+Each signal net has one met3 track above the gates. A gate's output plate leaves by its right side, on met2. An input bus leaves by the left side, or by the right side when the bus reaches the gate's right edge. Each pin leads into the gap beside it, to a met2 column of its net, and the column climbs to the net's track. The generator sizes each gap for its columns and refuses, with a `ValueError`, a row whose leads of different nets would touch.
+
+### Ports in the layout
+
+| Port | Label |
+|---|---|
+| VDD | the VDD rail, on met1 |
+| VSS | the substrate ring's bottom side, on met1 |
+| PWELL | the p+ ring's bottom side, on met1 |
+| any signal port | its net's track, on met3 |
+
+`pins()` gives each label's metal and box in the cell's own um coordinates. `Inverter.pins()` does the same for an inverter, and `GateRow` reads it to find every gate's ports.
+
+## Gates for a row
+
+A gate that `GateRow` places must be a primitive cell with `outline()` and `pins()` and the supply ports VDD, VSS, PWELL and NWELL. Its p+ strip and VSS bus run along its bottom, and its VDD bus and n+ strip along its top, as `Inverter` draws them. Its output is a met2 plate and its inputs are met1 buses. Nothing else of the gate may lie between an input bus and the side by which the bus leaves.
+
+## Sizes and limits
+
+You can size the chain freely. The generators stay DRC and LVS clean for stages of many instances, such as a final buffer stage of 64 `buffer_inverter`, and for nFET fingers of 20 um, since the tap columns stand between gates. A row grows only to the right, so a buffer with many instances is long and low. Each instance adds its own width and a gap of 1.3 um at least.
+
+## Sign-off
+
+Each cell is listed in `signoff/booster.toml` and checked by `signoff run signoff/booster.toml`. `signoff extract signoff/booster.toml ring_oscillator` writes the extracted netlist to `build/extracted/ring_oscillator.spice` in seconds. The tests in `tests/test_clock_chain.py` check each netlist and the supply joins in the layout.
