@@ -1,6 +1,6 @@
 """The cells that pegpump builds"""
 
-from .cells import BodyBias, ClockBuffer, DicksonPump, DnwRing, Inverter, IsolatedInverter, MimArray, NativeDiode, Nor, RingOscillator, TapRing
+from .cells import BodyBias, ClockBuffer, DicksonPump, DnwRing, Inverter, IsolatedInverter, MimArray, NativeDiode, Nonoverlap, Nor, RingOscillator, TapRing
 from .units import um
 
 # Diode of the pump: 200 um of nfet_05v0_nvt at 0.9 um, as eight fingers of 25 um
@@ -48,6 +48,14 @@ RING_INVERTER = Inverter(
 )
 RING_OSCILLATOR = RingOscillator(name="ring_oscillator", inverter=RING_INVERTER)
 
+# Non-overlap generator of a small inverter and two NORs of two nFET fingers of 5 um for each input
+# and two pFET stacks of 1 um
+NONOVERLAP_INVERTER = Inverter(
+    name="nonoverlap_inverter", nfet_width=5 * um, nfet_fingers=1, pfet_width=1 * um, pfet_fingers=1, length=0.35 * um
+)
+NONOVERLAP_NOR = Nor(name="nonoverlap_nor", nfet_width=5 * um, nfet_fingers=2, pfet_width=1 * um, pfet_fingers=2, length=0.35 * um)
+NONOVERLAP = Nonoverlap(name="nonoverlap", inverter=NONOVERLAP_INVERTER, nor=NONOVERLAP_NOR)
+
 # Clock buffer of four stages, each four times the last: a small input inverter, then one, four and
 # sixteen copies of an inverter four times its size
 BUFFER_INPUT_INVERTER = Inverter(
@@ -76,5 +84,6 @@ CELLS = [
     BODY_BIAS,
     PUMP,
     RING_OSCILLATOR,
+    NONOVERLAP,
     BUFFER,
 ]

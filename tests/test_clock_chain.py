@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from pegpump import builder, catalogue
-from pegpump.cells import ClockBuffer, Inverter, RingOscillator
+from pegpump.cells import ClockBuffer, Inverter, Nonoverlap, RingOscillator
 from pegpump.cells.gate_row import Gate, GateRow
 from pegpump.checks.view_readback import check
 from pegpump.tech import sky130
@@ -15,10 +15,19 @@ from pegpump.units import um
 
 RING = catalogue.RING_OSCILLATOR
 BUFFER = catalogue.BUFFER
+NONOVERLAP = catalogue.NONOVERLAP
 NFET, PFET = (sky130.DEVICES[device].model for device in ("nfet_01v8_lvt", "pfet_01v8_lvt"))
 
-# Inverters of the catalogue, each drawn on its own or inside a clock chain cell
-INVERTERS = [catalogue.INVERTER, catalogue.LARGE_INVERTER, catalogue.RING_INVERTER, catalogue.BUFFER_INPUT_INVERTER, catalogue.BUFFER_INVERTER]
+# Gates of the catalogue, each drawn on its own or inside a clock chain cell
+GATES = [
+    catalogue.INVERTER,
+    catalogue.LARGE_INVERTER,
+    catalogue.RING_INVERTER,
+    catalogue.BUFFER_INPUT_INVERTER,
+    catalogue.BUFFER_INVERTER,
+    catalogue.NONOVERLAP_INVERTER,
+    catalogue.NONOVERLAP_NOR,
+]
 
 # A row of gates of unlike heights: a pFET row wider than the nFET's, a tall nFET, and odd fingers
 TALL = Inverter(name="tall_inverter", nfet_width=20 * um, nfet_fingers=3, pfet_width=2.5 * um, pfet_fingers=4, length=0.5 * um)
@@ -128,18 +137,63 @@ def test_buffer_stages_drive_the_next():
 
 def test_buffer_devices_per_net():
     devices = transistors(BUFFER)
-    nodes = ["IN"] + [f"N{index}" for index in range(1, len(BUFFER.copies))] + ["OUT"]
+    stages = len(BUFFER.copies)
+    nodes = ["IN"] + [f"N{index}" for index in range(1, stages)] + ["OUT"]
+
+    # count the nFET and pFET fingers of a stage, none beyond either end
+    def fingers(stage):
+        if not 0 <= stage < stages:
+            return 0, 0
+        inverter, copies = BUFFER.inverters[stage], BUFFER.copies[stage]
+        return copies * inverter.nfet_fingers, copies * inverter.pfet_fingers
+
     for index, net in enumerate(nodes):
-        # count the fingers of the stage that drives the net and of the one that it drives
-        driven = (0, 0) if index == 0 else (BUFFER.copies[index - 1] * BUFFER.inverters[index - 1].nfet_fingers, BUFFER.copies[index - 1] * BUFFER.inverters[index - 1].pfet_fingers)
-        load = (0, 0) if index == len(BUFFER.copies) else (BUFFER.copies[index] * BUFFER.inverters[index].nfet_fingers, BUFFER.copies[index] * BUFFER.inverters[index].pfet_fingers)
+        driven, load = fingers(index - 1), fingers(index)
         drains = count(devices, 1, NFET)[net], count(devices, 1, PFET)[net]
         gates = count(devices, 2, NFET)[net], count(devices, 2, PFET)[net]
         print(f"{BUFFER.name} {net}: drains {drains}, gates {gates}")
         assert drains == driven and gates == load
 
 
-@pytest.mark.parametrize("cell", [RING, BUFFER, MIXED], ids=lambda cell: cell.name)
+def test_nonoverlap_cross_coupling():
+    gates = instances(NONOVERLAP)
+    print("\n".join(f"{name}: {nets}" for name, nets in gates.items()))
+
+    # find the inverter and the NOR that drives each phase
+    inverters = [nets for nets in gates.values() if "IN" in nets]
+    nors = {nets["OUT"]: nets for nets in gates.values() if "A" in nets}
+    assert len(inverters) == 1 and inverters[0]["IN"] == "IN"
+    inverted = inverters[0]["OUT"]
+    assert set(nors) == {"PHASE1", "PHASE2"}
+    assert {nors["PHASE1"]["A"], nors["PHASE1"]["B"]} == {"IN", "PHASE2"}
+    assert {nors["PHASE2"]["A"], nors["PHASE2"]["B"]} == {inverted, "PHASE1"}
+    assert inverted not in ("IN", "PHASE1", "PHASE2")
+
+
+def test_nonoverlap_devices_per_net():
+    devices = transistors(NONOVERLAP)
+    inverter, nor = transistors(NONOVERLAP.inverter), transistors(NONOVERLAP.nor)
+
+    # count the fingers on each net from the gates' own netlists
+    def fingers(cell_devices, terminal, net):
+        return count(cell_devices, terminal, NFET)[net], count(cell_devices, terminal, PFET)[net]
+
+    def plus(first, second):
+        return tuple(a + b for a, b in zip(first, second))
+
+    expected = {
+        "IN": (fingers(inverter, 1, "IN"), plus(fingers(inverter, 2, "IN"), fingers(nor, 2, "A"))),
+        "INB": (fingers(inverter, 1, "OUT"), fingers(nor, 2, "A")),
+        "PHASE1": (fingers(nor, 1, "OUT"), fingers(nor, 2, "B")),
+        "PHASE2": (fingers(nor, 1, "OUT"), fingers(nor, 2, "B")),
+    }
+    for net, (drains, gates) in expected.items():
+        found = fingers(devices, 1, net), fingers(devices, 2, net)
+        print(f"{NONOVERLAP.name} {net}: drains and gates {found}, from the gates' own netlists {(drains, gates)}")
+        assert found == (drains, gates)
+
+
+@pytest.mark.parametrize("cell", [RING, BUFFER, NONOVERLAP, MIXED], ids=lambda cell: cell.name)
 def test_bodies_and_sources(cell):
     devices = transistors(cell)
     nfets = [device for device in devices if device[0] == NFET]
@@ -147,7 +201,10 @@ def test_bodies_and_sources(cell):
     print(f"{cell.name}: {len(nfets)} nFETs, {len(pfets)} pFETs")
     assert len(nfets) + len(pfets) == len(devices)
     assert {(device[3], device[4]) for device in nfets} == {("VSS", "PWELL")}
-    assert {(device[3], device[4]) for device in pfets} == {("VDD", "VDD")}
+    assert {device[4] for device in pfets} == {"VDD"}
+
+    # every pFET's source is VDD or, in a NOR's series stack, a net inside the gate
+    assert all(device[3] == "VDD" or "/" in device[3] for device in pfets)
     assert "m=" not in cell.spice()
 
 
@@ -167,8 +224,28 @@ def test_bodies_and_sources(cell):
             {"name": "buffer", "inverters": (catalogue.RING_INVERTER, dataclasses.replace(catalogue.RING_INVERTER, nfet_fingers=2)), "copies": (1, 1)},
             "ring_inverter:",
         ),
+        (Nonoverlap, {"name": "nonoverlap", "inverter": catalogue.NONOVERLAP_NOR, "nor": catalogue.NONOVERLAP_NOR}, "inverter:"),
+        (Nonoverlap, {"name": "nonoverlap", "inverter": catalogue.NONOVERLAP_INVERTER, "nor": catalogue.NONOVERLAP_INVERTER}, "nor:"),
+        (
+            Nonoverlap,
+            {"name": "nonoverlap", "inverter": dataclasses.replace(catalogue.NONOVERLAP_INVERTER, name="nonoverlap_nor"), "nor": catalogue.NONOVERLAP_NOR},
+            "nonoverlap_nor:",
+        ),
     ],
-    ids=["not_inverter", "bad_name", "list", "no_stage", "copies_mismatch", "zero_copies", "bool_copies", "stage_not_inverter", "name_clash"],
+    ids=[
+        "not_inverter",
+        "bad_name",
+        "list",
+        "no_stage",
+        "copies_mismatch",
+        "zero_copies",
+        "bool_copies",
+        "stage_not_inverter",
+        "name_clash",
+        "inverter_not_inverter",
+        "nor_not_nor",
+        "nor_name_clash",
+    ],
 )
 def test_bad_field(cls, fields, reason):
     with pytest.raises(ValueError) as error:
@@ -234,7 +311,7 @@ def pin_shapes(gds, name):
     return found
 
 
-@pytest.mark.parametrize("cell", INVERTERS + [RING, BUFFER], ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", GATES + [RING, BUFFER, NONOVERLAP], ids=lambda cell: cell.name)
 def test_pins_are_the_labels(cell, tmp_path):
     _, gds, _ = builder.build(cell, tmp_path)
     drawn = pin_shapes(gds, cell.name)
@@ -260,7 +337,7 @@ def piece(region, box, dbu):
     return found[0]
 
 
-@pytest.mark.parametrize("cell", [RING, BUFFER, MIXED], ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", [RING, BUFFER, NONOVERLAP, MIXED], ids=lambda cell: cell.name)
 def test_supplies_joined_on_met1(cell, tmp_path):
     _, gds, _ = builder.build(cell, tmp_path)
     library, met1 = merged(gds, cell.name, "met1")
@@ -271,7 +348,8 @@ def test_supplies_joined_on_met1(cell, tmp_path):
 
     # every gate's VDD bus and n+ strip lie on the rail's met1, and its p+ strip on the p+ ring's
     for index, pins in enumerate(plan.pins):
-        print(f"{cell.name} gate {index + 1}: VDD, NWELL and PWELL at {pins['VDD'][1]}, {pins['NWELL'][1]}, {pins['PWELL'][1]}")
+        boxes = ", ".join(str(tuple(round(value, 3) for value in pins[port][1])) for port in ("VDD", "NWELL", "PWELL"))
+        print(f"{cell.name} gate {index + 1}: VDD, NWELL and PWELL at {boxes}")
         assert piece(met1, pins["VDD"][1], dbu) == rail
         assert piece(met1, pins["NWELL"][1], dbu) == rail
         assert piece(met1, pins["PWELL"][1], dbu) == band

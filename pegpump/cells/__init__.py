@@ -8,6 +8,7 @@ from .inverter import Inverter
 from .isolated_inverter import IsolatedInverter
 from .mim_array import MimArray
 from .native_diode import NativeDiode
+from .nonoverlap import Nonoverlap
 from .nor import Nor
 from .ring_oscillator import RingOscillator
 from .tap_ring import TapRing
@@ -21,6 +22,7 @@ __all__ = [
     "IsolatedInverter",
     "MimArray",
     "NativeDiode",
+    "Nonoverlap",
     "Nor",
     "RingOscillator",
     "TapRing",

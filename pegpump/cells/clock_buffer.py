@@ -39,7 +39,7 @@ class ClockBuffer(GateRow):
         # check each stage's inverter and count
         for stage, inverter in enumerate(self.inverters):
             if not isinstance(inverter, Inverter):
-                raise ValueError(f"inverters: stage {stage + 1} is {inverter!r}, not an Inverter")
+                raise ValueError(f"inverters: stage {stage + 1} has {type(inverter).__name__} given where Inverter is needed")
         for stage, copies in enumerate(self.copies):
             if isinstance(copies, bool) or not isinstance(copies, int) or copies < 1:
                 raise ValueError(f"copies: stage {stage + 1} has {copies!r}, not a whole number of at least 1")

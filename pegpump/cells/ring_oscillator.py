@@ -27,7 +27,7 @@ class RingOscillator(GateRow):
 
     def check(self):
         if not isinstance(self.inverter, Inverter):
-            raise ValueError(f"inverter: {self.inverter!r} is not an Inverter")
+            raise ValueError(f"inverter: {type(self.inverter).__name__} given where Inverter is needed")
         self.check_gates()
 
     def nodes(self):

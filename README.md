@@ -19,6 +19,7 @@ pegpump is a Python library of SKY130 layout primitives and the low-voltage boos
 | `body_bias` | `res_xhigh_po` of 0.35 um in 25 segments of 20 um, from a supply to a p-well, over substrate tied by a p+ ring | SUPPLY, PWELL, VSS |
 | `dickson_pump` | nine `native_diode_05v0` and eight `mim_array` stages of 10 pF, inside a closed guard ring | IN, CLK1, CLK2, OUT, VSS |
 | `ring_oscillator` | three `ring_inverter` in a loop, each of one nFET finger of 5 um and one pFET finger of 1 um at 0.35 um, in one isolated p-well inside a p+ substrate ring | OUT, VDD, VSS, PWELL |
+| `nonoverlap` | `nonoverlap_inverter`, of one nFET finger of 5 um and one pFET finger of 1 um, and two cross-coupled `nonoverlap_nor` of two nFET fingers of 5 um for each input and two series pFET stacks of 1 um, in the same kind of well | IN, PHASE1, PHASE2, VDD, VSS, PWELL |
 | `clock_buffer` | four inverter stages, each four times the last, in the same kind of well, with `buffer_input_inverter` of two nFET fingers of 5 um and one pFET finger of 1 um, then one, four and sixteen `buffer_inverter` of eight nFET fingers of 5 um and two pFET fingers of 1 um | IN, OUT, VDD, VSS, PWELL |
 
 Every port is labelled on metal in the cell's top level. Every transistor's SPICE line carries its junction areas and perimeters (ad, as, pd, ps) from the drawn geometry. The MIM array reports its modelled capacitance with `capacitance("tt")` and `capacitance("low")`. `doc/primitives.md` describes the inverter, the NOR, the rings and the body-bias resistor, and `doc/clock_chain.md` the clock chain's cells, whose sizes are provisional.

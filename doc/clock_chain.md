@@ -1,6 +1,6 @@
 # Cells of the clock chain
 
-The booster's clock chain is a three-stage ring oscillator, a two-phase non-overlap generator and one clock buffer for each phase. Each of these cells is a row of primitive gates, `Inverter` cells so far, inside one deep n-well ring, so that every nFET of the cell sits in one isolated p-well. A separate `body_bias` resistor feeds that p-well through the cell's PWELL port. Each cell is a frozen dataclass in `pegpump.cells`, and its generator writes the SPICE, GDS and LEF views from the same object.
+The booster's clock chain is a three-stage ring oscillator, a two-phase non-overlap generator and one clock buffer for each phase. Each of these cells is a row of primitive gates, `Inverter` and `Nor` cells, inside one deep n-well ring, so that every nFET of the cell sits in one isolated p-well. A separate `body_bias` resistor feeds that p-well through the cell's PWELL port. Each cell is a frozen dataclass in `pegpump.cells`, and its generator writes the SPICE, GDS and LEF views from the same object.
 
 ## Ring oscillator
 
@@ -16,6 +16,22 @@ The booster's clock chain is a three-stage ring oscillator, a two-phase non-over
 | Field | Meaning |
 |---|---|
 | `inverter` | the `Inverter` of every stage |
+
+## Non-overlap generator
+
+`Nonoverlap` turns one clock into two phases that are never high together. An inverter turns IN into INB, and two cross-coupled NORs give PHASE1 = NOR(IN, PHASE2) and PHASE2 = NOR(INB, PHASE1). Each phase can rise only once the other has fallen. INB is a node inside the cell.
+
+| Port | Meaning |
+|---|---|
+| IN | the clock from the ring oscillator |
+| PHASE1 | high while IN is low, once PHASE2 has fallen |
+| PHASE2 | high while IN is high, once PHASE1 has fallen |
+| VDD, VSS, PWELL | as in the ring oscillator |
+
+| Field | Meaning |
+|---|---|
+| `inverter` | the `Inverter` that gives INB |
+| `nor` | the `Nor` of both phases |
 
 ## Clock buffer
 
@@ -36,13 +52,15 @@ The buffer has as many stages as `inverters` has entries. An odd number of stage
 
 ## Catalogue sizes
 
-The catalogue's sizes are provisional, until simulation of the chain settles them. Every inverter has a gate length of 0.35 um, and you can change any of these sizes without touching the generators.
+The catalogue's sizes are provisional, until simulation of the chain settles them. Every gate has a gate length of 0.35 um, and you can change any of these sizes without touching the generators.
 
-| Inverter | nFET | pFET | Used in |
+| Gate | nFET | pFET | Used in |
 |---|---|---|---|
 | `ring_inverter` | one finger of 5 um | one finger of 1 um | all three stages of `ring_oscillator` |
 | `buffer_input_inverter` | two fingers of 5 um | one finger of 1 um | stage 1 of `clock_buffer` |
 | `buffer_inverter` | eight fingers of 5 um | two fingers of 1 um | stage 2 once, stage 3 four times and stage 4 sixteen times |
+| `nonoverlap_inverter` | one finger of 5 um | one finger of 1 um | the inverter of `nonoverlap` |
+| `nonoverlap_nor` | two fingers of 5 um for each input | two series stacks of 1 um | both NORs of `nonoverlap` |
 
 Each stage of `clock_buffer` is four times the one before it, and the buffer has four stages, so it keeps the clock's polarity. The second review of the plan asks for each stage to be about twice the last, with stages added to keep the final size and polarity (`doc/design_review.rst`, buffer ratio case). The provisional sizes don't follow that rule yet, so the clock buffer's row stays in `signoff/pending` until the sizes are settled.
 
@@ -64,7 +82,7 @@ A p+ tap column stands in the middle of each gap between gates, from the p+ ring
 
 ### Signals
 
-Each signal net has one met3 track above the gates. A gate's output plate leaves by its right side, on met2. An input bus leaves by the left side, or by the right side when the bus reaches the gate's right edge. Each pin leads into the gap beside it, to a met2 column of its net, and the column climbs to the net's track. The generator sizes each gap for its columns and refuses, with a `ValueError`, a row whose leads of different nets would touch.
+Each signal net has one met3 track above the gates. A gate's output plate leaves by its right side, on met2. An input bus leaves by the left side, or by the right side when the bus reaches the gate's right edge, as the NOR's input B does. Each pin leads into the gap beside it, to a met2 column of its net, and the column climbs to the net's track. The generator sizes each gap for its columns and refuses, with a `ValueError`, a row whose leads of different nets would touch.
 
 ### Ports in the layout
 
@@ -75,7 +93,7 @@ Each signal net has one met3 track above the gates. A gate's output plate leaves
 | PWELL | the p+ ring's bottom side, on met1 |
 | any signal port | its net's track, on met3 |
 
-`pins()` gives each label's metal and box in the cell's own um coordinates. `Inverter.pins()` does the same for an inverter, and `GateRow` reads it to find every gate's ports.
+`pins()` gives each label's metal and box in the cell's own um coordinates. `Inverter.pins()` and `Nor.pins()` do the same for a gate, and `GateRow` reads them to find every gate's ports.
 
 ## Gates for a row
 
@@ -87,4 +105,4 @@ You can size the chain freely. The generators stay DRC and LVS clean for stages 
 
 ## Sign-off
 
-Each cell is listed in `signoff/booster.toml` and checked by `signoff run signoff/booster.toml`. `signoff extract signoff/booster.toml ring_oscillator` writes the extracted netlist to `build/extracted/ring_oscillator.spice` in seconds. The tests in `tests/test_clock_chain.py` check each netlist and the supply joins in the layout.
+Each cell is listed in `signoff/booster.toml` and checked by `signoff run signoff/booster.toml`. `signoff extract signoff/booster.toml nonoverlap` writes the extracted netlist to `build/extracted/nonoverlap.spice` in seconds. The tests in `tests/test_clock_chain.py` check each netlist and the supply joins in the layout.
