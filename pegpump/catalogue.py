@@ -40,34 +40,39 @@ NOR = Nor(name="nor", nfet_width=5 * um, nfet_fingers=2, pfet_width=1 * um, pfet
 # segments, as many as the body-bias leakage run asks for at ff and 80 C
 BODY_BIAS = BodyBias(name="body_bias", width=0.35 * um, length=20 * um, segments=25)
 
-# The clock chain's sizes are provisional, until simulation of the chain settles them.
+# The clock chain, sized by the schematic runs of the clock-chain sizing guide. Every gate has
+# nFETs four times as wide as its pFETs, whose fingers stay narrow where the gate is small.
 
-# Ring oscillator of three inverters of one nFET finger of 5 um
+# Ring oscillator of three inverters of one nFET finger of 8 um and two pFET fingers of 1 um
 RING_INVERTER = Inverter(
-    name="ring_inverter", nfet_width=5 * um, nfet_fingers=1, pfet_width=1 * um, pfet_fingers=1, length=0.35 * um
+    name="ring_inverter", nfet_width=8 * um, nfet_fingers=1, pfet_width=1 * um, pfet_fingers=2, length=0.35 * um
 )
 RING_OSCILLATOR = RingOscillator(name="ring_oscillator", inverter=RING_INVERTER)
 
-# Non-overlap generator of a small inverter and two NORs of two nFET fingers of 5 um for each input
-# and two pFET stacks of 1 um
+# Non-overlap generator of three inverters of the ring's size and two NORs of one nFET finger of
+# 8 um for each input and four pFET stacks of 1 um
 NONOVERLAP_INVERTER = Inverter(
-    name="nonoverlap_inverter", nfet_width=5 * um, nfet_fingers=1, pfet_width=1 * um, pfet_fingers=1, length=0.35 * um
+    name="nonoverlap_inverter", nfet_width=8 * um, nfet_fingers=1, pfet_width=1 * um, pfet_fingers=2, length=0.35 * um
 )
-NONOVERLAP_NOR = Nor(name="nonoverlap_nor", nfet_width=5 * um, nfet_fingers=2, pfet_width=1 * um, pfet_fingers=2, length=0.35 * um)
+NONOVERLAP_NOR = Nor(name="nonoverlap_nor", nfet_width=8 * um, nfet_fingers=1, pfet_width=1 * um, pfet_fingers=4, length=0.35 * um)
 NONOVERLAP = Nonoverlap(name="nonoverlap", inverter=NONOVERLAP_INVERTER, nor=NONOVERLAP_NOR)
 
-# Clock buffer of four stages, each four times the last: a small input inverter, then one, four and
-# sixteen copies of an inverter four times its size
-BUFFER_INPUT_INVERTER = Inverter(
-    name="buffer_input_inverter", nfet_width=5 * um, nfet_fingers=2, pfet_width=1 * um, pfet_fingers=1, length=0.35 * um
+# Clock buffer of eight stages, each twice the last, from 8 um to 1,024 um of nFET: three single
+# inverters, then one, two, four, eight and sixteen copies of a unit of 64 um of nFET, all in
+# fingers of 16 um at most. A taper of four cannot carry the clock (clock-chain sizing guide,
+# section Taper).
+BUFFER_STAGES = (
+    Inverter(name="buffer_stage1", nfet_width=8 * um, nfet_fingers=1, pfet_width=1 * um, pfet_fingers=2, length=0.35 * um),
+    Inverter(name="buffer_stage2", nfet_width=16 * um, nfet_fingers=1, pfet_width=1 * um, pfet_fingers=4, length=0.35 * um),
+    Inverter(name="buffer_stage3", nfet_width=16 * um, nfet_fingers=2, pfet_width=1 * um, pfet_fingers=8, length=0.35 * um),
 )
-BUFFER_INVERTER = Inverter(
-    name="buffer_inverter", nfet_width=5 * um, nfet_fingers=8, pfet_width=1 * um, pfet_fingers=2, length=0.35 * um
+BUFFER_UNIT = Inverter(
+    name="buffer_unit", nfet_width=16 * um, nfet_fingers=4, pfet_width=4 * um, pfet_fingers=4, length=0.35 * um
 )
 BUFFER = ClockBuffer(
     name="clock_buffer",
-    inverters=(BUFFER_INPUT_INVERTER, BUFFER_INVERTER, BUFFER_INVERTER, BUFFER_INVERTER),
-    copies=(1, 1, 4, 16),
+    inverters=BUFFER_STAGES + (BUFFER_UNIT,) * 5,
+    copies=(1, 1, 1, 1, 2, 4, 8, 16),
 )
 
 CELLS = [

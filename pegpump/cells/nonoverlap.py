@@ -11,9 +11,13 @@ from .nor import Nor
 class Nonoverlap(GateRow):
     """Two clock phases from one clock, never high together, in one isolated p-well.
 
-    An inverter turns IN into INB. Two NORs are cross-coupled, PHASE1 = NOR(IN, PHASE2) and
-    PHASE2 = NOR(INB, PHASE1), so that each phase rises only once the other has fallen. The gates
-    stand from the left in that order, and the layout is a `GateRow`.
+    An inverter turns IN into INB, and a pair of the same inverter delays IN by two stages into
+    DELAY2, through DELAY1. Two NORs are cross-coupled, PHASE1 = NOR(DELAY2, PHASE2) and
+    PHASE2 = NOR(INB, PHASE1), so that each phase rises only once the other has fallen. PHASE2
+    drives the ring oscillator, whose loop closes through this latch. The pair matches the delay
+    that INB and the slower rise of PHASE2 add to the other side, so that both phases stay high
+    for about the same time. The gates stand from the left in that order, and the layout is a
+    `GateRow`.
     """
 
     name: str
@@ -35,6 +39,8 @@ class Nonoverlap(GateRow):
     def gates(self):
         return [
             Gate(self.inverter, {"IN": "IN", "OUT": "INB"}),
-            Gate(self.nor, {"A": "IN", "B": "PHASE2", "OUT": "PHASE1"}),
+            Gate(self.inverter, {"IN": "IN", "OUT": "DELAY1"}),
+            Gate(self.inverter, {"IN": "DELAY1", "OUT": "DELAY2"}),
+            Gate(self.nor, {"A": "DELAY2", "B": "PHASE2", "OUT": "PHASE1"}),
             Gate(self.nor, {"A": "INB", "B": "PHASE1", "OUT": "PHASE2"}),
         ]

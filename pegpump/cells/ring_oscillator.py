@@ -11,10 +11,11 @@ STAGES = 3
 
 @dataclass(frozen=True)
 class RingOscillator(GateRow):
-    """Three copies of one inverter in a loop, in one isolated p-well.
+    """Three copies of one inverter in a line, in one isolated p-well, whose loop closes outside.
 
-    Each inverter drives the next, and the last drives the first. OUT is the node from the last
-    inverter to the first, and the other two nodes are N1 and N2. The layout is a `GateRow`.
+    IN drives the first inverter and the third drives OUT, through the nodes N1 and N2. The ring's
+    loop closes through the non-overlap generator, whose PHASE2 drives IN, so that the ring can never
+    turn before the generator's latch has settled. The layout is a `GateRow`.
     """
 
     name: str
@@ -23,7 +24,7 @@ class RingOscillator(GateRow):
 
     @property
     def ports(self):
-        return ("OUT", "VDD", "VSS", "PWELL")
+        return ("IN", "OUT", "VDD", "VSS", "PWELL")
 
     def check(self):
         if not isinstance(self.inverter, Inverter):
@@ -31,9 +32,9 @@ class RingOscillator(GateRow):
         self.check_gates()
 
     def nodes(self):
-        """The ring's nodes, the input of each inverter in turn."""
-        return ["OUT"] + [f"N{index}" for index in range(1, STAGES)]
+        """The ring's nodes from IN to OUT, the input of each inverter in turn and the last output."""
+        return ["IN"] + [f"N{index}" for index in range(1, STAGES)] + ["OUT"]
 
     def gates(self):
         nodes = self.nodes()
-        return [Gate(self.inverter, {"IN": nodes[index], "OUT": nodes[(index + 1) % STAGES]}) for index in range(STAGES)]
+        return [Gate(self.inverter, {"IN": nodes[index], "OUT": nodes[index + 1]}) for index in range(STAGES)]
