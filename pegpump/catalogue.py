@@ -75,6 +75,12 @@ BUFFER = ClockBuffer(
     copies=(1, 1, 1, 1, 2, 4, 8, 16),
 )
 
+# The feed of the clock chain's p-wells, whose nFETs total 4,160 um: the least feed of 2,674 MOhm um
+# over that width is 643 kOhm, which six segments of 111 kOhm reach (primitives guide, section
+# Body-bias resistor). A feed no larger than the rule asks for keeps the forward bias up when hot,
+# where the chain's nFETs would otherwise fall far behind its pFETs.
+CHAIN_BIAS = BodyBias(name="chain_bias", width=0.35 * um, length=20 * um, segments=6)
+
 CELLS = [
     PUMP_DIODE,
     RIVAL_DIODE,
@@ -87,6 +93,7 @@ CELLS = [
     ISOLATED_INVERTER,
     NOR,
     BODY_BIAS,
+    CHAIN_BIAS,
     PUMP,
     RING_OSCILLATOR,
     NONOVERLAP,

@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from pegpump import builder, catalogue
-from pegpump.cells import ClockBuffer, Inverter, Nonoverlap, RingOscillator
+from pegpump.cells import ClockBuffer, Inverter, Nonoverlap, Nor, RingOscillator
 from pegpump.cells.gate_row import Gate, GateRow
 from pegpump.checks.view_readback import check
 from pegpump.tech import sky130
@@ -23,8 +23,8 @@ GATES = [
     catalogue.INVERTER,
     catalogue.LARGE_INVERTER,
     catalogue.RING_INVERTER,
-    catalogue.BUFFER_INPUT_INVERTER,
-    catalogue.BUFFER_INVERTER,
+    *catalogue.BUFFER_STAGES,
+    catalogue.BUFFER_UNIT,
     catalogue.NONOVERLAP_INVERTER,
     catalogue.NONOVERLAP_NOR,
 ]
@@ -85,34 +85,65 @@ def count(devices, terminal, model):
     return Counter(device[terminal] for device in devices if device[0] == model)
 
 
-def test_ring_is_an_odd_loop():
+def test_ring_is_a_line_of_three():
     gates = instances(RING)
     print("\n".join(f"{name}: {nets}" for name, nets in gates.items()))
 
-    # follow the ring from OUT until it closes
-    drivers = {nets["OUT"]: name for name, nets in gates.items()}
+    # follow the line from IN to OUT
     loads = {nets["IN"]: name for name, nets in gates.items()}
-    assert len(drivers) == len(loads) == len(gates), "a node has two drivers or two loads"
-    net, steps = "OUT", 0
-    while True:
+    assert len(loads) == len(gates), "a node drives two inverters"
+    net, steps = "IN", 0
+    while net != "OUT":
         net = gates[loads[net]]["OUT"]
         steps += 1
-        if net == "OUT":
-            break
-        assert steps < len(gates), "the ring does not close"
-    print(f"the ring closes after {steps} inverters")
-    assert steps == len(gates) == 3 and steps % 2 == 1
+        assert steps <= len(gates), "the line does not reach OUT"
+    print(f"IN reaches OUT through {steps} inverters")
+    assert steps == len(gates) == 3
     assert all(nets.get("NWELL") == "VDD" for nets in gates.values())
+
+
+def test_loop_through_the_latch_inverts():
+    ring, latch = instances(RING), instances(NONOVERLAP)
+
+    # join the ring's OUT to the generator's IN and PHASE2 to the ring's IN, as the booster does
+    joined = {"ring/OUT": "clock", "latch/IN": "clock", "latch/PHASE2": "phase2", "ring/IN": "phase2"}
+    edges = {}
+    for prefix, gates in (("ring", ring), ("latch", latch)):
+        for nets in gates.values():
+            output = joined.get(f"{prefix}/{nets['OUT']}", f"{prefix}/{nets['OUT']}")
+            for port in ("IN", "A", "B"):
+                if port in nets:
+                    source = joined.get(f"{prefix}/{nets[port]}", f"{prefix}/{nets[port]}")
+                    edges.setdefault(source, []).append(output)
+
+    # list every path of gates from PHASE2 back to itself
+    def paths(net, seen):
+        if net == "phase2" and seen:
+            return [seen]
+        found = []
+        for target in edges.get(net, []):
+            if target not in seen:
+                found += paths(target, seen + [target])
+        return found
+
+    # expect the latch's own loop even, and every loop through the ring odd
+    loops = paths("phase2", [])
+    through_ring = [len(loop) for loop in loops if "clock" in loop]
+    latch = [len(loop) for loop in loops if "clock" not in loop]
+    print(f"loops of {sorted(through_ring)} gates through the ring, and of {latch} in the latch")
+    assert latch == [2]
+    assert through_ring and all(length % 2 == 1 for length in through_ring)
 
 
 def test_ring_devices_per_net():
     devices = transistors(RING)
     fingers = RING.inverter.nfet_fingers, RING.inverter.pfet_fingers
-    for net in ("OUT", "N1", "N2"):
+    for net, driven, loaded in (("IN", False, True), ("N1", True, True), ("N2", True, True), ("OUT", True, False)):
         drains = count(devices, 1, NFET)[net], count(devices, 1, PFET)[net]
         gates = count(devices, 2, NFET)[net], count(devices, 2, PFET)[net]
         print(f"{RING.name} {net}: drains {drains}, gates {gates}")
-        assert drains == gates == fingers
+        assert drains == (fingers if driven else (0, 0))
+        assert gates == (fingers if loaded else (0, 0))
 
 
 def test_buffer_stages_drive_the_next():
@@ -159,15 +190,13 @@ def test_nonoverlap_cross_coupling():
     gates = instances(NONOVERLAP)
     print("\n".join(f"{name}: {nets}" for name, nets in gates.items()))
 
-    # find the inverter and the NOR that drives each phase
-    inverters = [nets for nets in gates.values() if "IN" in nets]
+    # find the inverters and the NOR that drives each phase
+    inverters = {nets["OUT"]: nets["IN"] for nets in gates.values() if "IN" in nets}
     nors = {nets["OUT"]: nets for nets in gates.values() if "A" in nets}
-    assert len(inverters) == 1 and inverters[0]["IN"] == "IN"
-    inverted = inverters[0]["OUT"]
+    assert inverters == {"INB": "IN", "DELAY1": "IN", "DELAY2": "DELAY1"}
     assert set(nors) == {"PHASE1", "PHASE2"}
-    assert {nors["PHASE1"]["A"], nors["PHASE1"]["B"]} == {"IN", "PHASE2"}
-    assert {nors["PHASE2"]["A"], nors["PHASE2"]["B"]} == {inverted, "PHASE1"}
-    assert inverted not in ("IN", "PHASE1", "PHASE2")
+    assert {nors["PHASE1"]["A"], nors["PHASE1"]["B"]} == {"DELAY2", "PHASE2"}
+    assert {nors["PHASE2"]["A"], nors["PHASE2"]["B"]} == {"INB", "PHASE1"}
 
 
 def test_nonoverlap_devices_per_net():
@@ -175,15 +204,14 @@ def test_nonoverlap_devices_per_net():
     inverter, nor = transistors(NONOVERLAP.inverter), transistors(NONOVERLAP.nor)
 
     # count the fingers on each net from the gates' own netlists
-    def fingers(cell_devices, terminal, net):
-        return count(cell_devices, terminal, NFET)[net], count(cell_devices, terminal, PFET)[net]
-
-    def plus(first, second):
-        return tuple(a + b for a, b in zip(first, second))
+    def fingers(cell_devices, terminal, net, copies=1):
+        return copies * count(cell_devices, terminal, NFET)[net], copies * count(cell_devices, terminal, PFET)[net]
 
     expected = {
-        "IN": (fingers(inverter, 1, "IN"), plus(fingers(inverter, 2, "IN"), fingers(nor, 2, "A"))),
+        "IN": ((0, 0), fingers(inverter, 2, "IN", 2)),
         "INB": (fingers(inverter, 1, "OUT"), fingers(nor, 2, "A")),
+        "DELAY1": (fingers(inverter, 1, "OUT"), fingers(inverter, 2, "IN")),
+        "DELAY2": (fingers(inverter, 1, "OUT"), fingers(nor, 2, "A")),
         "PHASE1": (fingers(nor, 1, "OUT"), fingers(nor, 2, "B")),
         "PHASE2": (fingers(nor, 1, "OUT"), fingers(nor, 2, "B")),
     }
@@ -362,3 +390,24 @@ def test_large_final_stage_builds(tmp_path):
     assert check(cell, tmp_path) == []
     gates = instances(cell)
     assert sum(nets["OUT"] == "OUT" for nets in gates.values()) == 64
+
+
+def test_chain_feed_meets_the_least_feed():
+    from pegpump.models import body_leakage
+
+    # total the nFET width of the chain, both buffers included, with a NOR's fingers for each input
+    def width(cell):
+        total = 0.0
+        for gate in cell.gates():
+            inputs = 2 if isinstance(gate.cell, Nor) else 1
+            total += inputs * gate.cell.um["nfet_width"] * gate.cell.nfet_fingers
+        return total
+
+    total = width(RING) + width(NONOVERLAP) + 2 * width(BUFFER)
+
+    # hold the segments to the least feed, 2.674 MOhm for 1,000 um, of the primitives guide
+    least = 2.674e6 * 1000 / total
+    segments = body_leakage.segment_count(least, 111.11e3)
+    print(f"chain nFET {total:g} um, least feed {least / 1e3:.0f} kOhm, {segments} segments, catalogue {catalogue.CHAIN_BIAS.segments}")
+    assert total == pytest.approx(4160)
+    assert catalogue.CHAIN_BIAS.segments == segments

@@ -1,0 +1,91 @@
+"""Clock chain sizing study"""
+
+import pytest
+
+from pegpump import corners
+from pegpump.models import clock_sizing
+from pegpump.models.clock_figures import Figures
+
+# Lines as signoff sim prints them, one run passing and one whose post script failed
+PRINTED = """\
+clock_chain tt: f_clk_hz=1.3225e+06, swing_pct=88.142, droop_mv=22.727, dead_pct=11.371, edge_pct=34.415, duty1_pct=29.797, duty2_pct=43.552, iin_ua=11.835, pwell_v=0.26683, vout_v=1.0051
+clock_chain sf: the post of bench clock_chain exited with 1: clock_figures: fewer than 4 whole periods of both clocks through 0.15 V; see post.log
+clock_start tt: f_clk_hz=9e+05, swing_pct=80, droop_mv=30, dead_pct=10, edge_pct=20, duty1_pct=30, duty2_pct=40, iin_ua=10, pwell_v=0.2, vout_v=0.5
+Not a sign-off. Schematic of chain_bias, ring_oscillator, nonoverlap, clock_buffer, dickson_pump
+"""
+
+
+def test_parse_passing_and_failed_runs():
+    found = clock_sizing.parse(PRINTED, "clock_chain")
+    print(found)
+    assert set(found) == {"tt", "sf"}
+
+    # read every figure back in SI units
+    figures = found["tt"].figures
+    assert figures.frequency == pytest.approx(1.3225e6)
+    assert figures.swing == pytest.approx(0.88142)
+    assert figures.droop == pytest.approx(22.727e-3)
+    assert figures.dead == pytest.approx(0.11371)
+    assert figures.supply == pytest.approx(11.835e-6)
+
+    # keep the failed run's reason, with no figures
+    assert found["sf"].figures is None
+    assert "fewer than 4 whole periods" in found["sf"].reason
+
+
+def test_parse_keeps_benches_apart():
+    found = clock_sizing.parse(PRINTED, "clock_start")
+    print(found)
+    assert set(found) == {"tt"} and found["tt"].figures.frequency == pytest.approx(9e5)
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "clock_chain tt: f_clk_hz=1.3e+06, swing_pct=88.1",
+        "clock_chain tt: f_clk_hz=1.3e+06, swing_pct=eighty, droop_mv=22, dead_pct=11, edge_pct=34, duty1_pct=29, duty2_pct=43, iin_ua=11, pwell_v=0.26, vout_v=1.0",
+        "clock_chain tt:",
+    ],
+    ids=["missing figures", "garbled number", "empty"],
+)
+def test_parse_refuses_incomplete_runs(line):
+    found = clock_sizing.parse(line, "clock_chain")
+    print(found)
+    assert found["tt"].figures is None and found["tt"].reason
+
+
+def test_every_project_corner_has_a_floor_entry():
+    names = [corner.name for corner in corners.project()]
+    print(names)
+    assert list(clock_sizing.FLOORS) == names
+
+
+def test_four_by_four_keeps_the_final_stage():
+    four, chosen = clock_sizing.FOUR_BY_FOUR, clock_sizing.catalogue.BUFFER
+
+    # compare the final stages and the stage counts
+    def final(buffer):
+        inverter, copies = buffer.inverters[-1], buffer.copies[-1]
+        return copies * inverter.nfet_fingers * inverter.um["nfet_width"], copies * inverter.pfet_fingers * inverter.um["pfet_width"]
+
+    def widths(buffer):
+        return [copies * inverter.nfet_fingers * inverter.um["nfet_width"] for inverter, copies in zip(buffer.inverters, buffer.copies)]
+
+    print(f"four by four {widths(four)}, chosen {widths(chosen)}")
+    assert final(four) == final(chosen)
+    assert [later / earlier for earlier, later in zip(widths(four), widths(four)[1:])] == [4, 4, 4]
+    assert [later / earlier for earlier, later in zip(widths(chosen), widths(chosen)[1:])] == [2] * 7
+    assert len(four.copies) % 2 == len(chosen.copies) % 2 == 0
+
+
+def figures(**changes):
+    """Figures of a clock at tt, with some changed."""
+    values = dict(frequency=1.3e6, swing=0.88, droop=22e-3, dead=0.11, edge=0.3, duty1=0.3, duty2=0.43, supply=12e-6, pwell=0.27, vout=1.0)
+    values.update(changes)
+    return Figures(**values)
+
+
+def test_first_look_refuses_overlapping_phases():
+    vout, startup, reason = clock_sizing.first_look(corners.named("tt"), figures(dead=-0.05), {})
+    print(vout, startup, reason)
+    assert vout is None and startup is None and reason == "the phases overlap"

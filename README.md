@@ -17,10 +17,11 @@ pegpump is a Python library of SKY130 layout primitives and the low-voltage boos
 | `inverter_isolated` | `inverter` in the isolated p-well of a `dnw_ring`, its n-well joined to the deep n-well | IN, OUT, VDD, VSS, PWELL, DNW |
 | `nor` | a two-input NOR of `nfet_01v8_lvt` with two fingers of 5 um for each input and one series stack of `pfet_01v8_lvt` of 1 um, all at 0.35 um, with each body on a port of its own | A, B, OUT, VDD, VSS, PWELL, NWELL |
 | `body_bias` | `res_xhigh_po` of 0.35 um in 25 segments of 20 um, from a supply to a p-well, over substrate tied by a p+ ring | SUPPLY, PWELL, VSS |
+| `chain_bias` | the same resistor in 6 segments, the feed of the clock chain's p-wells | SUPPLY, PWELL, VSS |
 | `dickson_pump` | nine `native_diode_05v0` and eight `mim_array` stages of 10 pF, inside a closed guard ring | IN, CLK1, CLK2, OUT, VSS |
-| `ring_oscillator` | three `ring_inverter` in a loop, each of one nFET finger of 5 um and one pFET finger of 1 um at 0.35 um, in one isolated p-well inside a p+ substrate ring | OUT, VDD, VSS, PWELL |
-| `nonoverlap` | `nonoverlap_inverter`, of one nFET finger of 5 um and one pFET finger of 1 um, and two cross-coupled `nonoverlap_nor` of two nFET fingers of 5 um for each input and two series pFET stacks of 1 um, in the same kind of well | IN, PHASE1, PHASE2, VDD, VSS, PWELL |
-| `clock_buffer` | four inverter stages, each four times the last, in the same kind of well, with `buffer_input_inverter` of two nFET fingers of 5 um and one pFET finger of 1 um, then one, four and sixteen `buffer_inverter` of eight nFET fingers of 5 um and two pFET fingers of 1 um | IN, OUT, VDD, VSS, PWELL |
+| `ring_oscillator` | three `ring_inverter` in a line, each of one nFET finger of 8 um and two pFET fingers of 1 um at 0.35 um, in one isolated p-well inside a p+ substrate ring; its loop closes through `nonoverlap` | IN, OUT, VDD, VSS, PWELL |
+| `nonoverlap` | three `nonoverlap_inverter`, each the size of `ring_inverter`, and two cross-coupled `nonoverlap_nor` of one nFET finger of 8 um for each input and four series pFET stacks of 1 um, in the same kind of well | IN, PHASE1, PHASE2, VDD, VSS, PWELL |
+| `clock_buffer` | eight inverter stages, each twice the last, from 8 um to 1,024 um of nFET with a quarter of that in pFET, in the same kind of well | IN, OUT, VDD, VSS, PWELL |
 
 Every port is labelled on metal in the cell's top level. Every transistor's SPICE line carries its junction areas and perimeters (ad, as, pd, ps) from the drawn geometry. The MIM array reports its modelled capacitance with `capacitance("tt")` and `capacitance("low")`. `doc/primitives.md` describes the inverter, the NOR, the rings and the body-bias resistor, and `doc/clock_chain.md` the clock chain's cells, whose sizes are provisional.
 
@@ -98,6 +99,7 @@ CI installs from Debian's packages any of these tools that Debian packages and t
 | `make study` | simulates the rival pump against the signed-off one with ideal clocks, outside CI, and writes `build/study/rival_pumps/rival_pumps.md` |
 | `make dickson-points` | sets the Dickson model beside ngspice runs of the pump at every point of its table, outside CI, and writes `build/study/dickson_points/dickson_points.md` |
 | `make clock-floor` | finds the lowest clock that meets VOUT and start-up at every project corner, outside CI, and writes `build/study/clock_floor/clock_floor.md` |
+| `make clock-chain` | runs the clock chain with the pump on the schematic at every project corner with `signoff sim`, outside CI, and writes `build/study/clock_chain/clock_chain.md` |
 
 The generated views are committed under `views/`, and sign-off fails when they differ from the ones just built. After a change to a generator, copy `build/spice/*.spice` to `views/spice/`, `build/lef/*.lef` to `views/lef/`, `build/models/*.spice` to `views/models/` and `build/characterisation/*.csv` to `views/characterisation/`.
 
