@@ -131,7 +131,7 @@ def test_missing_file_fails(tmp_path):
     "text, message",
     [
         ("0 0.1 0 0.2 0 1e-6 0 0.3 0 1.0\n1e-9 0.1 1e-9 0.2 1e-9 nan? 1e-9 0.3 1e-9 1.0\n", "not a row of numbers"),
-        ("0 0.1 0 0.2 0 1e-6 0 0.3\n", "columns"),
+        ("0 0.1 0 0.2 0 1e-6 0 0.3\n", "belong"),
         ("0 0.1 0 0.2 0 1e-6 0 0.3 0 1.0\n", "fewer than two rows"),
         ("1e-9 0.1 1e-9 0.2 1e-9 1e-6 1e-9 0.3 1e-9 1.0\n0 0.1 0 0.2 0 1e-6 0 0.3 0 1.0\n", "does not rise"),
         ("0 0.1 0 0.2 0 1e-6 0 0.3 0 1.0\n1e-9 0.1 2e-9 0.2 1e-9 1e-6 1e-9 0.3 1e-9 1.0\n", "time axis of its own"),

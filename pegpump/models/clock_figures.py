@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .diode_table import read_numbers
+
 # Whole clock periods measured at the end of a run
 CYCLES = 4
 
@@ -72,21 +74,9 @@ def read(path):
         raise ValueError(f"{path}: no such file")
 
     # read every line as numbers
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if len(values) != 2 * len(COLUMNS):
-            raise ValueError(f"{path}:{number}: {len(values)} columns, not {2 * len(COLUMNS)}")
-        rows.append(values)
-    if len(rows) < 2:
+    table = read_numbers(path, 2 * len(COLUMNS))
+    if len(table) < 2:
         raise ValueError(f"{path}: fewer than two rows")
-    table = np.array(rows)
 
     # check that every column shares the time axis
     time = table[:, 0]

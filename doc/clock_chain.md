@@ -1,14 +1,26 @@
 # Cells of the clock chain
 
-The booster's clock chain is a three-stage ring oscillator, a two-phase non-overlap generator and one clock buffer for each phase. Each of these cells is a row of primitive gates, `Inverter` and `Nor` cells, inside one deep n-well ring, so that every nFET of the cell sits in one isolated p-well. A separate `body_bias` resistor feeds that p-well through the cell's PWELL port. Each cell is a frozen dataclass in `pegpump.cells`, and its generator writes the SPICE, GDS and LEF views from the same object.
+The booster's clock chain is a three-stage ring oscillator, a two-phase non-overlap generator and one clock buffer for each phase. Each of these cells is a row of primitive gates, `Inverter` and `Nor` cells, inside one deep n-well ring, so that every nFET of the cell sits in one isolated p-well. A separate body-bias resistor, `chain_bias`, feeds that p-well through the cell's PWELL port. Each cell is a frozen dataclass in `pegpump.cells`, and its generator writes the SPICE, GDS and LEF views from the same object.
+
+## How the chain runs
+
+The ring's three inverters and the non-overlap generator's latch form one loop. PHASE2 of the non-overlap generator drives the ring's IN, and the ring's OUT drives the generator's IN. Each phase can rise only once the other has fallen, and the ring turns only once the latch has settled, so the ring can never run faster than the latch can follow. The clock's period is the time around that loop. Each phase then drives its own clock buffer, and each buffer drives the four stage capacitors of one phase of `dickson_pump`.
+
+| Net of the booster | From | To |
+|---|---|---|
+| phase 2 | `nonoverlap` PHASE2 | `ring_oscillator` IN and the second `clock_buffer` |
+| clock | `ring_oscillator` OUT | `nonoverlap` IN |
+| phase 1 | `nonoverlap` PHASE1 | the first `clock_buffer` |
+| p-well | `chain_bias` PWELL | PWELL of every cell of the chain |
 
 ## Ring oscillator
 
-`RingOscillator` places three copies of one inverter in a loop. Each inverter drives the next and the last drives the first, so the loop inverts and oscillates. OUT is the node from the third inverter back to the first, and the other two nodes are N1 and N2 inside the cell.
+`RingOscillator` places three copies of one inverter in a line, from IN through the nodes N1 and N2 to OUT. The loop closes outside the cell, through the non-overlap generator.
 
 | Port | Meaning |
 |---|---|
-| OUT | one node of the ring |
+| IN | the first inverter's input, driven by PHASE2 |
+| OUT | the third inverter's output |
 | VDD | the pFETs' sources, their n-wells and the deep n-well |
 | VSS | the nFETs' sources and the substrate ring |
 | PWELL | the isolated p-well, the nFETs' body |
@@ -19,7 +31,9 @@ The booster's clock chain is a three-stage ring oscillator, a two-phase non-over
 
 ## Non-overlap generator
 
-`Nonoverlap` turns one clock into two phases that are never high together. An inverter turns IN into INB, and two cross-coupled NORs give PHASE1 = NOR(IN, PHASE2) and PHASE2 = NOR(INB, PHASE1). Each phase can rise only once the other has fallen. INB is a node inside the cell.
+`Nonoverlap` turns the ring's clock into two phases that are never high together. One inverter turns IN into INB. A pair of the same inverter delays IN by two stages, through DELAY1 to DELAY2. Two cross-coupled NORs give PHASE1 = NOR(DELAY2, PHASE2) and PHASE2 = NOR(INB, PHASE1).
+
+The pair is there for symmetry. PHASE2 waits for INB to fall and then rises through the NOR's series pFETs, so without the pair PHASE1 would stay high for two gate delays less than PHASE2.
 
 | Port | Meaning |
 |---|---|
@@ -30,7 +44,7 @@ The booster's clock chain is a three-stage ring oscillator, a two-phase non-over
 
 | Field | Meaning |
 |---|---|
-| `inverter` | the `Inverter` that gives INB |
+| `inverter` | the `Inverter` of INB and of the pair |
 | `nor` | the `Nor` of both phases |
 
 ## Clock buffer
@@ -48,21 +62,23 @@ The booster's clock chain is a three-stage ring oscillator, a two-phase non-over
 | `inverters` | a tuple of one `Inverter` for each stage |
 | `copies` | a tuple of the number of instances in each stage |
 
-The buffer has as many stages as `inverters` has entries. An odd number of stages inverts the clock and an even number keeps its polarity.
+An odd number of stages inverts the clock and an even number keeps its polarity.
 
 ## Catalogue sizes
 
-The catalogue's sizes are provisional, until simulation of the chain settles them. Every gate has a gate length of 0.35 um, and you can change any of these sizes without touching the generators.
+Every gate has a gate length of 0.35 um, and every gate's nFETs are four times as wide as its pFETs. The section Sizing explains these choices.
 
 | Gate | nFET | pFET | Used in |
 |---|---|---|---|
-| `ring_inverter` | one finger of 5 um | one finger of 1 um | all three stages of `ring_oscillator` |
-| `buffer_input_inverter` | two fingers of 5 um | one finger of 1 um | stage 1 of `clock_buffer` |
-| `buffer_inverter` | eight fingers of 5 um | two fingers of 1 um | stage 2 once, stage 3 four times and stage 4 sixteen times |
-| `nonoverlap_inverter` | one finger of 5 um | one finger of 1 um | the inverter of `nonoverlap` |
-| `nonoverlap_nor` | two fingers of 5 um for each input | two series stacks of 1 um | both NORs of `nonoverlap` |
+| `ring_inverter` | one finger of 8 um | two fingers of 1 um | the three stages of `ring_oscillator` |
+| `nonoverlap_inverter` | one finger of 8 um | two fingers of 1 um | the three inverters of `nonoverlap` |
+| `nonoverlap_nor` | one finger of 8 um for each input | four series stacks of 1 um | both NORs of `nonoverlap` |
+| `buffer_stage1` | one finger of 8 um | two fingers of 1 um | stage 1 of `clock_buffer` |
+| `buffer_stage2` | one finger of 16 um | four fingers of 1 um | stage 2 |
+| `buffer_stage3` | two fingers of 16 um | eight fingers of 1 um | stage 3 |
+| `buffer_unit` | four fingers of 16 um | four fingers of 4 um | stages 4 to 8, in one, two, four, eight and sixteen copies |
 
-Each stage of `clock_buffer` is four times the one before it, and the buffer has four stages, so it keeps the clock's polarity. The second review of the plan asks for each stage to be about twice the last, with stages added to keep the final size and polarity (`doc/design_review.rst`, buffer ratio case). The provisional sizes don't follow that rule yet, so the clock buffer's row stays in `signoff/pending` until the sizes are settled.
+The buffer's eight stages each double the last, from 8 um to 1,024 um of nFET. `chain_bias` is the `BodyBias` generator in six segments, 667 kOhm, which feeds the p-wells of the whole chain.
 
 ## Layout
 
@@ -101,7 +117,7 @@ A gate that `GateRow` places must be a primitive cell with `outline()` and `pins
 
 ## Sizes and limits
 
-You can size the chain freely. The generators stay DRC and LVS clean for stages of many instances, such as a final buffer stage of 64 `buffer_inverter`, and for nFET fingers of 20 um, since the tap columns stand between gates. A row grows only to the right, so a buffer with many instances is long and low. Each instance adds its own width and a gap of 1.3 um at least.
+You can size the chain freely. The generators stay DRC and LVS clean for stages of many instances, such as a final buffer stage of 64 inverters, and for nFET fingers of 20 um, since the tap columns stand between gates. A row grows only to the right, so a buffer with many instances is long and low. Each instance adds its own width and a gap of 1.3 um at least.
 
 ## Sign-off
 
