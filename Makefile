@@ -5,7 +5,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 
-.PHONY: all views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor
+.PHONY: all views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor ring-model
 
 all: signoff
 
@@ -64,3 +64,7 @@ dickson-points: $(INSTALLED)
 # find the lowest clock that meets VOUT and start-up at every project corner, outside CI
 clock-floor: $(INSTALLED)
 	$(PYTHON) -m pegpump.models.clock_floor --tables views/characterisation --out build/study/clock_floor
+
+# set the clock frequency model beside the ring's bench at every project corner, outside CI
+ring-model: $(INSTALLED)
+	$(PYTHON) -m pegpump.models.ring_model --table views/characterisation/inverter.csv --out build/study/ring_model

@@ -212,6 +212,33 @@ class Mim:
 MIM = {"tt": Mim(2.0, 0.15), "low": Mim(1.78, 0.055)}
 
 
+@dataclass(frozen=True)
+class FetCapacitance:
+    """Gate and junction capacitance of a thin-oxide FET at no bias, from the kit's model card.
+
+    The oxide capacitance is epsrox, 3.9, times the permittivity of free space over toxe. The overlap
+    is cgso, at each of source and drain. The junction terms are cjs over the area, cjsws along the
+    perimeter away from the gate and cjswgs along the gate edge. The card runs with permod 1, so a
+    diffusion's pd includes its gate edge.
+    """
+
+    # fF/um2, fF/um of width, fF/um2, fF/um and fF/um
+    oxide: float
+    overlap: float
+    junction_area: float
+    junction_side: float
+    junction_gate_side: float
+
+
+# The lvt FETs' bins at a gate length of 0.35 um in models_fet.spice, nlowvt_model.6 for widths of 7 um
+# and more and plowvt_model.28 for widths of 1 um to 3 um, with the typical corner's oxide and junctions.
+# At the other corners the kit scales the junctions by up to 23% and the overlaps by 4%.
+FET_CAPACITANCE = {
+    "nfet_01v8_lvt": FetCapacitance(8.3247, 0.23929, 1.210, 0.032303, 0.17953),
+    "pfet_01v8_lvt": FetCapacitance(8.1633, 0.020, 0.7682, 0.091602, 0.23916),
+}
+
+
 def root():
     """The kit's folder under PDK_ROOT."""
     pdk_root = os.environ.get("PDK_ROOT")

@@ -44,7 +44,7 @@ The kit's facts, its layers, rules, device ranges and model file, live in `pegpu
 
 ## Hand models
 
-Four models under `pegpump.models` give the figures that every later simulation is held to. Each is held to a second simulation in the tests, and `doc/models.md` describes them with their results.
+Five models under `pegpump.models` give the figures that every later simulation is held to. Each is held to a second simulation in the tests, and `doc/models.md` describes them with their results.
 
 | Model | Gives | Committed view |
 |---|---|---|
@@ -52,6 +52,7 @@ Four models under `pegpump.models` give the figures that every later simulation 
 | `diode_table` | each native diode's forward drop, reverse current and terminal capacitance against cathode voltage at the fifteen project corners | `views/characterisation/*.csv` |
 | `inverter_table` | the inverter's nFET and pFET drain current per um at VIN of 0.25 V to 0.30 V, with the body plain and forward-biased, at the fifteen project corners | `views/characterisation/inverter.csv` |
 | `dickson` | VOUT of a pump against stages, stage capacitance, the clocks' frequency, swing, edge time and dead time, parasitic ratio, diode table and load, with its open-circuit voltage and output resistance | none |
+| `ring_model` | the clock's frequency from the ring oscillator closed through the non-overlap generator, at a corner of the inverter table, a VIN and a p-well voltage, with one fitted constant K of 1.25 | none |
 
 ```python
 from pegpump import catalogue
@@ -98,6 +99,7 @@ CI installs from Debian's packages any of these tools that Debian packages and t
 | `make study` | simulates the rival pump against the signed-off one with ideal clocks, outside CI, and writes `build/study/rival_pumps/rival_pumps.md` |
 | `make dickson-points` | sets the Dickson model beside ngspice runs of the pump at every point of its table, outside CI, and writes `build/study/dickson_points/dickson_points.md` |
 | `make clock-floor` | finds the lowest clock that meets VOUT and start-up at every project corner, outside CI, and writes `build/study/clock_floor/clock_floor.md` |
+| `make ring-model` | sets the ring model beside ngspice runs of the ring and the non-overlap generator at every project corner, outside CI, and writes `build/study/ring_model/ring_model.md` |
 
 The generated views are committed under `views/`, and sign-off fails when they differ from the ones just built. After a change to a generator, copy `build/spice/*.spice` to `views/spice/`, `build/lef/*.lef` to `views/lef/`, `build/models/*.spice` to `views/models/` and `build/characterisation/*.csv` to `views/characterisation/`.
 

@@ -1,6 +1,6 @@
 # Hand models
 
-The hand models give the figures that every later simulation of the booster is held to. There are four of them, all under `pegpump.models`. The photovoltaic cell model describes the source that the booster must start from. The native diode table describes the pump's diodes at every project corner, and the inverter table does the same for the devices of the clock chain. The Dickson model predicts the pump's output from the diode table. Each model is held to a second simulation in the tests, so that a change that moves a model away from ngspice fails CI.
+The hand models give the figures that every later simulation of the booster is held to. There are five of them, all under `pegpump.models`. The photovoltaic cell model describes the source that the booster must start from. The native diode table describes the pump's diodes at every project corner, and the inverter table does the same for the devices of the clock chain. The Dickson model predicts the pump's output from the diode table, and the ring model predicts the clock's frequency from the inverter table. Each model is held to a second simulation in the tests, so that a change that moves a model away from ngspice fails CI.
 
 ## Photovoltaic cell
 
@@ -224,3 +224,98 @@ The figures below are from one run of `make clock-floor`, which took 17 minutes 
 At every floor VOUT clears 1.0 V, by 5 mV at fs and by up to 129 mV at ff_hot, while one grid step lower no pump reaches 1.0 V within 2 ms. The hot corners need the fastest clocks, 3.55 MHz at sf_hot and 2.24 MHz at ff_hot, because the diodes' reverse leakage grows with temperature. At tt_cold, ss_cold and fs_cold no clock up to 10 MHz reaches 1.0 V, even with ideal clocks, because the diode's drop rises in the cold. The best VOUT there is 0.978 V, 0.861 V and 0.765 V at 10 MHz. These are the cold corners that the booster architecture names as the first release's principal risk.
 
 The model's floor is the ngspice floor or one grid step from it at every corner but fs, where ngspice needs two steps more. Where both floors are the same clock, the model's start-up lies within 26% of ngspice at five of the seven corners. It reads long at ff_hot and sf_hot, 1.13 ms against 0.81 ms and 1.41 ms against 0.64 ms, and the study has not looked into why. The search needs the model only as a seed, so the floor rests on the ngspice runs alone.
+
+## Ring model
+
+`pegpump.models.ring_model` predicts the clock chain's frequency from the inverter table. It models the ring oscillator closed through the non-overlap generator, with the first stage of one clock buffer on each phase, at one corner of the table, one VIN and one p-well voltage. The p-well voltage is an input because the p-well is fed through a resistor and settles where its junctions let it, so you take it from the simulation that you compare with.
+
+| Call | Gives |
+|---|---|
+| `clock(table, corner, vin, well)` | a `Clock` with the period and frequency, each edge's delay and its time within the cycle, each net's capacitance and each pulling device's current |
+| `within(model_hz, simulated_hz, factor=1.3)` | whether the model's clock lies within the factor of a simulated one, either way |
+| `fit(simulated_hz, table)` | the K that puts the model on a simulated clock at the fit point |
+| `Loop()` | the loop's gates from the catalogue's cells, checked against the model's cycle |
+
+```python
+from pegpump.models import inverter_table, ring_model
+
+table = inverter_table.read("views/characterisation/inverter.csv")
+print(ring_model.clock(table, "tt", vin=0.30, well=0.20).frequency)
+```
+
+### How the model works
+
+Each edge of a gate's output takes t = K C (VIN / 2) / I. C is every capacitance on the output's net. That is the gate capacitance of each input the net drives, the kit's oxide capacitance over the drawn gate area and its overlap at both ends, and the junction of every drain on the net, from the areas and perimeters in the SPICE views. `pegpump.tech.sky130.FET_CAPACITANCE` holds the model card's figures at tt, and the model uses them at every corner. I is the current of the device that pulls the net, from the table at |VGS| = |VDS| = VIN. The nFET pulls a falling output with its body at the p-well voltage, and the pFET pulls a rising one with its n-well at VIN. A NOR's pFETs stand in series stacks of two, so each stack counts as half its width.
+
+The table holds the nFET with its body plain and forward-biased by 0.3 V. The model interpolates between the two on a logarithmic scale, because subthreshold current grows nearly exponentially with forward body bias, and it interpolates between the table's VINs in the same way. At the catalogue's sizes the loop's nets carry these capacitances.
+
+| Net | Driven by | Capacitance |
+|---|---|---|
+| PHASE2 | `nonoverlap_nor` | 111.8 fF |
+| PHASE1 | `nonoverlap_nor` | 78.9 fF |
+| OUT | `ring_inverter` | 71.1 fF |
+| INB, DELAY2 | `nonoverlap_inverter` | 44.0 fF |
+| N1, N2 | `ring_inverter` | 38.2 fF |
+| DELAY1 | `nonoverlap_inverter` | 38.2 fF |
+
+Every gate pulls down through 8 um of nFET and up through 2 um of pFET, counting the NOR's four stacks of 1 um at half.
+
+The period comes from one cycle of events, starting when PHASE2 rises. Each edge starts at the later of the last edges of the inputs it waits for, and never before its own net's last edge. A NOR's output falls as soon as one input rises, and rises only once both inputs are low, so it takes the later of their two falls. The cycle ends when PHASE2 rises again.
+
+| Edge | Waits for |
+|---|---|
+| N1 falls, N2 rises, OUT falls | PHASE2, N1 and N2 in turn |
+| INB and DELAY1 rise | OUT |
+| DELAY2 falls | DELAY1 |
+| PHASE2 falls | INB |
+| PHASE1 rises | DELAY2 and PHASE2 |
+| N1 rises, N2 falls, OUT rises | PHASE2, N1 and N2 in turn |
+| INB and DELAY1 fall | OUT |
+| DELAY2 rises | DELAY1 |
+| PHASE1 falls | DELAY2 |
+| PHASE2 rises | INB and PHASE1 |
+
+`Loop()` reads the gates of `ring_oscillator`, `nonoverlap` and the first stage of `clock_buffer` from the catalogue and joins them as the bench does. It checks each edge of the cycle against the gate that drives its net, and raises `ValueError` when a gate takes other inputs, when a net has no single driver, or when an input has not last moved the other way. A change to the chain's netlists that the cycle does not follow therefore stops the model rather than giving a wrong clock.
+
+K is the model's one fitted constant, 1.25. It was fitted once, at tt with VIN and the p-well at 0.30 V, as the bench's period there over the model's period with K of 1. That p-well voltage is the table's biased point, so the fit rests on no interpolation. Every edge scales with K, so `fit` gives it from one run.
+
+The model raises `ValueError` for a VIN outside the table's 0.25 V to 0.30 V, a p-well voltage outside 0 V to 0.3 V, a corner that the table lacks or a K that is not a positive number. It never extrapolates.
+
+### Against ngspice
+
+`benches/ring_loop.sp` runs the catalogue's `ring_oscillator` and `nonoverlap` in a loop, with PHASE2 on the ring's IN and the ring's OUT on the generator's IN. Each phase drives a copy of the clock buffer's first stage, `buffer_stage1`. A source holds every p-well at one voltage, and VIN rises from 0 V in 10 ns so that the loop starts from rest. The run lasts 60 of the model's periods in steps of a 200th of one. The bench measures the period from PHASE2's rising crossings of VIN / 2 after the first 20 of those periods. A run gives a clock only if PHASE2 crosses at least nine times, PHASE1 crosses as often within one, and the mean period moves by less than 1% between the two halves of the crossings. Otherwise the run fails and says which of these it missed, so a loop that does not oscillate is never read as a clock of zero.
+
+`make ring-model` runs `python -m pegpump.models.ring_model`, three ngspice runs at a time. It repeats the fit run and reports the K that it gives, then runs the bench at the fifteen project corners with VIN at 0.30 V and the p-well held at 0.20 V, and writes `build/study/ring_model/ring_model.md`. The p-well voltage lies between the table's two biases, so these runs test the interpolation as well as the corners.
+
+The figures below are from one run of `make ring-model`, which took 20 seconds. Its fit run gave 1.51 MHz at tt, and K refitted to it was 1.251. The second column is a ring inverter's pull-up current over its pull-down current in the model, 2 um of pFET against 8 um of nFET with its body at the p-well voltage.
+
+| Corner | Pull-up over pull-down | Model | ngspice | Model over ngspice | Within 1.3 |
+|---|---|---|---|---|---|
+| tt | 9.78 | 873 kHz | 976 kHz | 0.894 | yes |
+| tt_cold | 10.4 | 164 kHz | 177 kHz | 0.929 | yes |
+| tt_hot | 8.32 | 3.26 MHz | 3.54 MHz | 0.921 | yes |
+| ss_cold | 1.9 | 51.2 kHz | 44 kHz | 1.164 | yes |
+| ss | 2.98 | 359 kHz | 341 kHz | 1.050 | yes |
+| ss_hot | 3.86 | 1.62 MHz | 1.6 MHz | 1.013 | yes |
+| ff_cold | 31.6 | 401 kHz | 532 kHz | 0.754 | no |
+| ff | 19.4 | 1.82 MHz | 2.33 MHz | 0.785 | yes |
+| ff_hot | 11.7 | 6 MHz | 6.8 MHz | 0.882 | yes |
+| sf_cold | 0.0467 | 28.8 kHz | 24.8 kHz | 1.160 | yes |
+| sf | 0.171 | 404 kHz | 328 kHz | 1.232 | yes |
+| sf_hot | 0.407 | 2.53 MHz | 2.08 MHz | 1.220 | yes |
+| fs_cold | 530 | 52 kHz | run failed, the loop did not oscillate |  | no, run failed |
+| fs | 170 | 343 kHz | run failed, the loop did not oscillate |  | no, run failed |
+| fs_hot | 63.6 | 1.53 MHz | run failed, the loop did not oscillate |  | no, run failed |
+
+The model lies within 1.3 of ngspice at 11 of the 15 corners. These four corners miss, and each stays in the table as a listed miss.
+
+- At fs_cold, fs and fs_hot the loop does not oscillate. PHASE2 settles at 0.283 V, 0.277 V and 0.274 V. There the pull-up is 64 to 530 times as strong as the pull-down, so each inverter switches close to VIN and the loop holds a steady state. A run that started the loop from set node voltages, which the project does not keep, settled at the same levels. The model still gives a clock at these corners, because it has no notion of a loop that stops.
+- At ff_cold the model reads low, just outside the window.
+
+The model's error follows the balance of the two devices. It reads high where the pull-up is the weaker, at the sf corners and ss_cold, and low where the pull-up is much the stronger, at ff and ff_cold. The model takes each edge as if its input had switched at once, and as if each gate switched at VIN / 2. An ngspice run of the loop at tt, sf and ff_cold with every node written, which the project does not keep, showed how both fail. At sf a fast falling edge that follows a slow rising one lasts several times its own delay, so the model reads high. At ff_cold the strong pFET moves each gate's switching point above VIN / 2, so the gates switch early and the model reads low.
+
+`tests/test_ring_model.py` repeats the fit run and requires K refitted within 1% of the module's. It also runs the bench at tt with the p-well at 0.20 V and holds the model within 1.3 of it, with half that clock outside. At each corner of the table above where the model lies within 1.3, the test checks that a clock of half the simulated one falls outside the window. Other tests hold the model to its netlists, its capacitance to a figure taken by hand from the SPICE view, and its interpolation to the table's own points and their geometric means. They check each input just past its limits, a missing or garbled table, and each choice of a later arrival with unequal arrivals in both orders.
+
+### Where the model is weak
+
+Use the model only where the bench oscillates. At the fs corners it gives a clock that the loop does not make. Its capacitances are the typical corner's at no bias, while the kit moves the junctions by up to 23% at the other corners and a forward-biased p-well raises the nFET's drain junctions further. K absorbs these at tt only.
