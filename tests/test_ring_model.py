@@ -367,3 +367,25 @@ def test_runs_of_other_voltages_are_refused(tmp_path):
         ring_model.job(tt, tmp_path / "run", 1e-6, vin=0.2)
     with pytest.raises(ValueError, match="well"):
         ring_model.job(tt, tmp_path / "run", 1e-6, well=0.35)
+
+
+def test_fit_refuses_a_clock_that_is_not_positive(table):
+    print("a fit to no clock, or to a clock that is not a number, fails")
+    for simulated in (0.0, -1e6, math.nan, None):
+        with pytest.raises(ValueError, match="simulated_hz"):
+            ring_model.fit(simulated, table)
+
+
+def test_report_lists_a_failed_run(table):
+    print("a corner whose loop did not oscillate stands in the report as a failed run, never as a clock")
+    failed = spice.SimulationError("runs/fs: the loop did not oscillate; PHASE2 rose through VIN / 2 0 times")
+    text = ring_model.report(table, 1.5e6, {"tt": 9.76e5, "fs": failed})
+    print(text)
+    fs = next(line for line in text.splitlines() if line.startswith("| fs |"))
+    assert "run failed, the loop did not oscillate" in fs and fs.endswith("| no, run failed |")
+    assert " 0 Hz" not in text and "| 0 " not in text
+    tt = next(line for line in text.splitlines() if line.startswith("| tt |"))
+    assert "976 kHz" in tt and tt.endswith("| yes |")
+
+    # name a failed fit run in place of its K
+    assert ring_model.report(table, failed, {"tt": 9.76e5}).startswith("The fit run at tt failed")
