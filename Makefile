@@ -5,7 +5,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 
-.PHONY: all views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor clock-chain
+.PHONY: all views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor clock-chain ring-model
 
 all: signoff
 
@@ -68,3 +68,7 @@ clock-floor: $(INSTALLED)
 # run the clock chain with the pump on the schematic at every project corner, outside CI
 clock-chain: views
 	$(PYTHON) -m pegpump.models.clock_sizing --tables views/characterisation --out build/study/clock_chain
+
+# set the clock frequency model beside the ring's bench at every project corner, outside CI
+ring-model: $(INSTALLED)
+	$(PYTHON) -m pegpump.models.ring_model --table views/characterisation/inverter.csv --out build/study/ring_model
