@@ -11,7 +11,7 @@ from pathlib import Path
 from .. import catalogue, corners, spice
 from ..cells import ClockBuffer, Inverter
 from ..units import um
-from . import clock_figures, clock_floor, diode_table, dickson
+from . import clock_figures, clock_floor, diode_table, dickson, inverter_table, ring_model
 
 # The project's root and the sizing bench, at the top of a pegpump checkout
 ROOT = Path(__file__).resolve().parents[2]
@@ -119,24 +119,32 @@ def from_printed(values):
 
 
 def signoff_runs(out, workers):
-    """Run both benches with signoff sim on the schematic at every corner; {bench: {corner: Outcome}}."""
+    """Run both benches with signoff sim on the schematic at every corner, keeping what it printed."""
     command = ["signoff", "sim", CONFIG, *BENCHES, "--schematic", "-j", str(workers), "--out", str(Path(out) / "signoff")]
     print("clock_sizing: " + " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (Path(out) / "signoff.log").write_text(done.stdout + "\n" + done.stderr)
-    outcomes = {bench: parse(done.stdout + "\n" + done.stderr, bench) for bench in BENCHES}
+    (Path(out) / "signoff.log").write_text(done.stdout + "\n" + done.stderr + f"\nexit {done.returncode}\n")
+
+
+def signoff_outcomes(out):
+    """{bench: {corner: Outcome}} from the printed lines kept by `signoff_runs`."""
+    log = Path(out) / "signoff.log"
+    if not log.is_file():
+        raise ValueError(f"{log}: no signoff sim run to read")
+    text = log.read_text()
+    outcomes = {bench: parse(text, bench) for bench in BENCHES}
 
     # give every corner that printed nothing its reason
-    for bench, found in outcomes.items():
+    for found in outcomes.values():
         for corner in corners.project():
-            found.setdefault(corner.name, Outcome(corner.name, reason=f"signoff sim printed no figures (exit {done.returncode})"))
+            found.setdefault(corner.name, Outcome(corner.name, reason="signoff sim printed no figures"))
     return outcomes
 
 
-def own_run(folder, corner, buffer):
-    """One run of the sizing bench by pegpump's own runner, with the resistor's temperature coefficients.
+def own_job(folder, corner, buffer):
+    """A run of the sizing bench by pegpump's own runner, with the resistor's temperature coefficients.
 
-    `buffer` takes the place of the catalogue's clock buffer. Returns an Outcome.
+    `buffer` takes the place of the catalogue's clock buffer.
     """
     folder = Path(folder)
     folder.parent.mkdir(parents=True, exist_ok=True)
@@ -148,14 +156,16 @@ def own_run(folder, corner, buffer):
     title, _, body = DECK.read_text().partition("\n")
     deck = folder.parent / f"{folder.name}.sp"
     deck.write_text(f"{title}\n.include setup.spice\n.include cells.spice\n{body}")
+    return dict(deck=deck, folder=folder, corner=corner, parameters={"vdd": VIN}, files={"cells.spice": cells})
 
-    # run and measure
+
+def own_outcome(folder, corner):
+    """The Outcome of an own run from the file that its deck wrote."""
     try:
-        result = spice.run(deck, folder, corner, {"vdd": VIN}, {"cells.spice": cells})
-        time, columns = clock_figures.read(result.file("clock_chain.txt"))
-        return Outcome(corner.name, clock_figures.measure(time, columns, VIN))
-    except (spice.SimulationError, ValueError) as error:
-        return Outcome(corner.name, reason=str(error)[:160])
+        time, columns = clock_figures.read(Path(folder) / "clock_chain.txt")
+        return Outcome(corner, clock_figures.measure(time, columns, VIN))
+    except ValueError as error:
+        return Outcome(corner, reason=str(error)[:160])
 
 
 def first_look(corner, figures, table):
@@ -180,22 +190,32 @@ def first_look(corner, figures, table):
         return None, None, str(error)[:80]
 
 
-def study(tables, out, workers=4):
-    """Run the sizing benches and the own runs, and write the report; returns its text."""
+def own_runs():
+    """(label, corner, buffer) of each own run: both tapers at the taper corners, then the resistor check."""
+    runs = [(f"taper_{name}_{label}", name, buffer) for name in TAPER_CORNERS for label, buffer in (("four", FOUR_BY_FOUR), ("chosen", catalogue.BUFFER))]
+    return runs + [(f"resistor_{name}", name, catalogue.BUFFER) for name in RESISTOR_CORNERS]
+
+
+def study(tables, out, workers=4, simulate=True):
+    """Run the sizing benches and the own runs, unless told not to, and write the report; returns its text."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    outcomes = signoff_runs(out, workers)
 
-    # run the four-by-four taper and the chosen one at the taper corners, and the resistor check
-    jobs = [(f"taper_{name}_{label}", name, buffer) for name in TAPER_CORNERS for label, buffer in (("four", FOUR_BY_FOUR), ("chosen", catalogue.BUFFER))]
-    jobs += [(f"resistor_{name}", name, catalogue.BUFFER) for name in RESISTOR_CORNERS]
-    own = {}
-    for label, name, buffer in jobs:
-        print(f"clock_sizing: own run {label}", flush=True)
-        own[label] = own_run(out / "own" / label, corners.named(name), buffer)
+    # run signoff sim, then the own runs side by side, keeping the failed ones as they are
+    if simulate:
+        signoff_runs(out, workers)
+        jobs = [own_job(out / "own" / label, corners.named(name), buffer) for label, name, buffer in own_runs()]
+        print(f"clock_sizing: {len(jobs)} own runs", flush=True)
+        for result in spice.run_all(jobs, workers, keep_going=True):
+            if isinstance(result, spice.SimulationError):
+                print(f"clock_sizing: {result}", flush=True)
 
+    # read every run back and write the report
+    outcomes = signoff_outcomes(out)
+    own = {label: own_outcome(out / "own" / label, name) for label, name, _ in own_runs()}
     table = diode_table.read(Path(tables) / f"{catalogue.PUMP_DIODE.name}.csv")
-    text = report(outcomes, own, table)
+    inverters = inverter_table.read(Path(tables) / "inverter.csv")
+    text = report(outcomes, own, table, inverters)
     (out / "clock_chain.md").write_text(text)
     return text
 
@@ -205,7 +225,14 @@ def cell(value, scale, digits):
     return "-" if value is None or not math.isfinite(value) else f"{value * scale:.{digits}f}"
 
 
-def report(outcomes, own, table):
+def ring_ratio(inverters, corner, figures):
+    """The ring model's clock at a corner over the simulated one, with the run's p-well voltage."""
+    well = min(max(figures.pwell, 0.0), 0.3)
+    model = ring_model.clock(inverters, corner, VIN, well)
+    return model.frequency, model.frequency / figures.frequency
+
+
+def report(outcomes, own, table, inverters):
     """The sizing report as Markdown."""
     lines = ["# Clock chain sizing", ""]
     lines += ["Figures of `signoff sim " + CONFIG + " clock_chain clock_start --schematic`, VIN 0.30 V, 2 MOhm and 1 nF.", ""]
@@ -228,6 +255,17 @@ def report(outcomes, own, table):
             f"| {100 * figures.dead:.1f} | {100 * figures.edge:.1f} | {100 * figures.duty1:.0f}/{100 * figures.duty2:.0f} | {1e6 * figures.supply:.1f} "
             f"| {figures.pwell:.3f} | {cell(vout, 1, 3)} | {cell(startup, 1e3, 2)} | {started} | {misses} |"
         )
+
+    # set the ring model beside each simulated clock
+    lines += ["", "## Ring model", "", "| Corner | P-well V | Clock kHz | Model kHz | Model / clock | Within 1.3 |", "|---|---|---|---|---|---|"]
+    for corner in corners.project():
+        chain = outcomes["clock_chain"][corner.name]
+        if chain.figures is None:
+            lines.append(f"| {corner.name} | | no clock | | | no clock to judge |")
+            continue
+        model, ratio = ring_ratio(inverters, corner.name, chain.figures)
+        judged = "yes" if ring_model.within(model, chain.figures.frequency) else "no"
+        lines.append(f"| {corner.name} | {chain.figures.pwell:.3f} | {chain.figures.frequency / 1e3:.0f} | {model / 1e3:.0f} | {ratio:.3f} | {judged} |")
 
     # set the two tapers side by side
     lines += ["", "## Taper", "", "| Corner | Buffer | Clock kHz | Swing % | Droop mV | Dead % | VIN uA |", "|---|---|---|---|---|---|---|"]
@@ -257,8 +295,9 @@ def main(argv=None):
     parser.add_argument("--tables", default="views/characterisation", help="folder of the diode tables")
     parser.add_argument("--out", default="build/study/clock_chain", help="folder for the runs and the report")
     parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time")
+    parser.add_argument("--report-only", action="store_true", help="write the report from the runs already in --out")
     arguments = parser.parse_args(argv)
-    print(study(arguments.tables, arguments.out, arguments.workers))
+    print(study(arguments.tables, arguments.out, arguments.workers, simulate=not arguments.report_only))
     return 0
 
 
