@@ -88,12 +88,16 @@ class Inverter(Cell):
         pfet = self.pfet_bottom - self.tech.THIN["gate_contact_to_pdiff"] - size
         return (nfet, nfet + size), (pfet, pfet + size)
 
+    def gate_edges(self):
+        """Left edge of the first gate and right edge of the last, over both rows."""
+        return self.gate(0)[0], self.gate(max(self.nfet_fingers, self.pfet_fingers) - 1)[1]
+
     def input_bus(self):
         """The met1 bus over both rows of gate contacts."""
         (bottom, _), (_, top) = self.gate_contacts()
         enclosure = self.tech.CUTS["mcon"].above_enclosure
-        last = self.gate(max(self.nfet_fingers, self.pfet_fingers) - 1)[1]
-        return self.gate(0)[0], bottom - enclosure, last, top + enclosure
+        first, last = self.gate_edges()
+        return first, bottom - enclosure, last, top + enclosure
 
     def ground_bus(self):
         """The met1 VSS bus below the nFET."""
@@ -121,6 +125,18 @@ class Inverter(Cell):
         bottom = max(bottom, self.pfet_bottom - enclosure - 2 * rules["psdm_enclosure"])
         _, ntap = self.body_taps()
         return -enclosure, bottom, self.span(self.pfet_fingers) + enclosure, ntap[3] + enclosure
+
+    def diffusion_nets(self, device):
+        """The net of each diffusion of the "nfet" or "pfet" row, from the left."""
+        if device == "nfet":
+            return ["OUT" if index % 2 else "VSS" for index in range(self.nfet_fingers + 1)]
+        return ["OUT" if index % 2 else "VDD" for index in range(self.pfet_fingers + 1)]
+
+    def row(self, device):
+        """The implant, bottom, top and supply bus of the "nfet" or "pfet" row."""
+        if device == "nfet":
+            return "nsdm", 0.0, self.um["nfet_width"], self.ground_bus()
+        return "psdm", self.pfet_bottom, self.pfet_bottom + self.um["pfet_width"], self.supply_bus()
 
     def output_plate(self):
         """The met2 plate over every drain."""
@@ -166,62 +182,91 @@ class Inverter(Cell):
 
     def draw(self, cell, library):
         canvas = Canvas(cell, library, self.tech)
-        rules = self.tech.THIN
-        mcon = self.tech.CUTS["mcon"]
-        licon = self.tech.CUTS["licon_poly"]
-        (nfet_contact, pfet_contact) = self.gate_contacts()
-        rows = (
-            ("nsdm", self.nfet_fingers, 0.0, self.um["nfet_width"], self.ground_bus(), -1),
-            ("psdm", self.pfet_fingers, self.pfet_bottom, self.um["pfet_width"], self.supply_bus(), 1),
-        )
 
-        for implant, fingers, bottom, width, bus, outward in rows:
-            span = self.span(fingers)
-            top = bottom + width
+        # draw the rows
+        for device in ("nfet", "pfet"):
+            self.draw_row(canvas, device, self.diffusion_nets(device))
 
-            # draw the diffusion and its implant
-            canvas.box("diff", 0.0, bottom, span, top)
-            enclosure = rules[f"{implant}_enclosure"]
-            canvas.box(implant, -enclosure, bottom - enclosure, span + enclosure, top + enclosure)
-
-            # draw each gate with its pad towards the middle of the cell
-            for finger in range(fingers):
-                left, right = self.gate(finger)
-                if outward < 0:
-                    contact = nfet_contact
-                    canvas.box("poly", left, bottom - rules["poly_endcap"], right, contact[1] + rules["gate_pad_end"])
-                    canvas.cuts("licon_poly", left, contact[0] - licon.below_end, right, contact[1] + licon.below_end)
-                else:
-                    contact = pfet_contact
-                    canvas.box("poly", left, contact[0] - rules["gate_pad_end"], right, top + rules["poly_endcap"])
-                    canvas.cuts("licon_poly", left, contact[0] - licon.below_end, right, contact[1] + licon.below_end)
-
-            # draw the supply bus and each source and drain column
-            canvas.box("met1", *bus)
-            li = self.tech.WIDTH["li"] / 2
-            for index in range(fingers + 1):
-                left, right = self.diffusion(index)
-                middle = (left + right) / 2
-                canvas.box("li", middle - li, bottom, middle + li, top)
-                canvas.cuts("licon_diff", left, bottom, right, top)
-                if index % 2 == 0:
-                    metal = li + mcon.above_enclosure
-                    canvas.cuts("mcon", middle - metal, bottom, middle + metal, top)
-                    if outward < 0:
-                        canvas.box("met1", middle - metal, bus[3] - BUS / 2, middle + metal, top)
-                    else:
-                        canvas.box("met1", middle - metal, bottom, middle + metal, bus[1] + BUS / 2)
-                else:
-                    metal = STRAP / 2
-                    canvas.cuts("mcon", middle - metal, bottom, middle + metal, top)
-                    canvas.box("met1", middle - metal, bottom, middle + metal, top)
-                    canvas.cuts("via1", middle - metal, bottom, middle + metal, top)
-
-        # draw the gate contacts' li, the input bus and the nitride cut
-        first, last = self.input_bus()[0], self.input_bus()[2]
+        # draw the gate contacts' li and the input bus
+        nfet_contact, pfet_contact = self.gate_contacts()
+        first, last = self.gate_edges()
         canvas.box("li", first, nfet_contact[0], last, pfet_contact[1])
         canvas.box("met1", *self.input_bus())
         canvas.cuts("mcon", first, nfet_contact[0], last, pfet_contact[1])
+
+        # draw the layers over both rows and the bodies
+        self.draw_cover(canvas)
+        self.draw_bodies(canvas)
+
+        # label the ports
+        for port, (metal, box) in self.pins().items():
+            canvas.label(metal, port, *box)
+
+    # -- drawing shared with the NOR, which draws on an inverter of its rows
+
+    def draw_row(self, canvas, device, nets):
+        """Draw the "nfet" or "pfet" row with one diffusion on each of `nets`, from the left.
+
+        A diffusion on OUT climbs by via1 to the output plate and one on the row's supply joins its
+        bus. A diffusion on any other net is the middle of a series stack and gets no contact.
+        """
+        rules = self.tech.THIN
+        mcon = self.tech.CUTS["mcon"]
+        licon = self.tech.CUTS["licon_poly"]
+        implant, bottom, top, bus = self.row(device)
+        supply = "VSS" if device == "nfet" else "VDD"
+        fingers = len(nets) - 1
+        span = self.span(fingers)
+
+        # draw the diffusion and its implant
+        canvas.box("diff", 0.0, bottom, span, top)
+        enclosure = rules[f"{implant}_enclosure"]
+        canvas.box(implant, -enclosure, bottom - enclosure, span + enclosure, top + enclosure)
+
+        # draw each gate with its pad towards the middle of the cell
+        nfet_contact, pfet_contact = self.gate_contacts()
+        for finger in range(fingers):
+            left, right = self.gate(finger)
+            if device == "nfet":
+                contact = nfet_contact
+                canvas.box("poly", left, bottom - rules["poly_endcap"], right, contact[1] + rules["gate_pad_end"])
+            else:
+                contact = pfet_contact
+                canvas.box("poly", left, contact[0] - rules["gate_pad_end"], right, top + rules["poly_endcap"])
+            canvas.cuts("licon_poly", left, contact[0] - licon.below_end, right, contact[1] + licon.below_end)
+
+        # draw the supply bus and each source and drain column
+        canvas.box("met1", *bus)
+        li = self.tech.WIDTH["li"] / 2
+        for index, net in enumerate(nets):
+            # skip the middle of a stack
+            if net not in ("OUT", supply):
+                continue
+
+            left, right = self.diffusion(index)
+            middle = (left + right) / 2
+            canvas.box("li", middle - li, bottom, middle + li, top)
+            canvas.cuts("licon_diff", left, bottom, right, top)
+            if net == "OUT":
+                metal = STRAP / 2
+                canvas.cuts("mcon", middle - metal, bottom, middle + metal, top)
+                canvas.box("met1", middle - metal, bottom, middle + metal, top)
+                canvas.cuts("via1", middle - metal, bottom, middle + metal, top)
+            else:
+                metal = li + mcon.above_enclosure
+                canvas.cuts("mcon", middle - metal, bottom, middle + metal, top)
+                if device == "nfet":
+                    canvas.box("met1", middle - metal, bus[3] - BUS / 2, middle + metal, top)
+                else:
+                    canvas.box("met1", middle - metal, bottom, middle + metal, bus[1] + BUS / 2)
+
+    def draw_cover(self, canvas):
+        """Draw the nitride cut and the low-threshold implant over every gate, and the output plate over every drain."""
+        rules = self.tech.THIN
+        nfet_contact, pfet_contact = self.gate_contacts()
+        first, last = self.gate_edges()
+
+        # draw the nitride cut over both rows of poly contacts
         npc = rules["npc_enclosure"]
         canvas.box("npc", first, nfet_contact[0] - npc, last, pfet_contact[1] + npc)
 
@@ -230,20 +275,17 @@ class Inverter(Cell):
         top = self.pfet_bottom + self.um["pfet_width"]
         canvas.box("lvtn", first - threshold, -threshold, last + threshold, top + threshold)
 
-        # draw the output plate over every drain
+        # draw the output plate
         canvas.box("met2", *self.output_plate())
 
-        # draw the body taps and the pFET's n-well
+    def draw_bodies(self, canvas):
+        """Draw the body taps with their implants and the pFET's n-well."""
         for box, implant in zip(self.body_taps(), ("psdm", "nsdm")):
             for layer in ("tap", "li", "met1"):
                 canvas.box(layer, *box)
             canvas.cuts("licon_tap", *box)
             canvas.cuts("mcon", *box)
-            left, bottom, right, top_edge = box
-            enclosure = rules[f"{implant}_enclosure"]
-            canvas.box(implant, left - enclosure, bottom - enclosure, right + enclosure, top_edge + enclosure)
+            left, bottom, right, top = box
+            enclosure = self.tech.THIN[f"{implant}_enclosure"]
+            canvas.box(implant, left - enclosure, bottom - enclosure, right + enclosure, top + enclosure)
         canvas.box("nwell", *self.nwell())
-
-        # label the ports
-        for port, (metal, box) in self.pins().items():
-            canvas.label(metal, port, *box)

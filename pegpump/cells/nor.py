@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from ..cell import Cell, finger_junctions
 from ..draw import Canvas
 from ..units import count, length
-from .inverter import BUS, STRAP, Inverter
+from .inverter import Inverter
 
 # Inputs of the gates from the left, repeating, in the order of a mirrored pair of pFET stacks
 INPUTS = ("A", "B", "B", "A")
@@ -80,14 +80,10 @@ class Nor(Cell):
         enclosure = self.tech.CUTS["mcon"].above_enclosure
         left, _, right, _ = self.outline()
         if port == "A":
-            right = self.frame.gate(self.columns - 1)[1]
+            right = self.frame.gate_edges()[1]
         else:
-            left = self.frame.gate(0)[0]
+            left = self.frame.gate_edges()[0]
         return left, bottom - enclosure, right, top + enclosure
-
-    def output_plate(self):
-        """The met2 plate over every drain of both rows."""
-        return 0.0, 0.0, self.frame.width, self.frame.pfet_bottom + self.um["pfet_width"]
 
     def outline(self):
         """The cell's outer edges, um: the taps' implants and the n-well."""
@@ -99,7 +95,7 @@ class Nor(Cell):
         boxes = {
             "A": ("met1", self.input_bus("A")),
             "B": ("met1", self.input_bus("B")),
-            "OUT": ("met2", self.output_plate()),
+            "OUT": ("met2", self.frame.output_plate()),
             "VDD": ("met1", self.frame.supply_bus()),
             "VSS": ("met1", self.frame.ground_bus()),
             "PWELL": ("met1", ptap),
@@ -138,63 +134,14 @@ class Nor(Cell):
 
     def draw(self, cell, library):
         canvas = Canvas(cell, library, self.tech)
-        rules = self.tech.THIN
-        mcon = self.tech.CUTS["mcon"]
-        licon = self.tech.CUTS["licon_poly"]
         frame = self.frame
-        nfet_contact, pfet_contact = frame.gate_contacts()
-        pfet_top = frame.pfet_bottom + self.um["pfet_width"]
-        rows = (
-            ("nsdm", "nfet", 0.0, self.um["nfet_width"], frame.ground_bus()),
-            ("psdm", "pfet", frame.pfet_bottom, self.um["pfet_width"], frame.supply_bus()),
-        )
 
-        for implant, device, bottom, width, bus in rows:
-            nets = self.diffusion_nets(device)
-            fingers = len(nets) - 1
-            span = frame.span(fingers)
-            top = bottom + width
-
-            # draw the diffusion and its implant
-            canvas.box("diff", 0.0, bottom, span, top)
-            enclosure = rules[f"{implant}_enclosure"]
-            canvas.box(implant, -enclosure, bottom - enclosure, span + enclosure, top + enclosure)
-
-            # draw each gate with its pad towards the middle of the cell
-            for finger in range(fingers):
-                left, right = frame.gate(finger)
-                if device == "nfet":
-                    contact = nfet_contact
-                    canvas.box("poly", left, bottom - rules["poly_endcap"], right, contact[1] + rules["gate_pad_end"])
-                else:
-                    contact = pfet_contact
-                    canvas.box("poly", left, contact[0] - rules["gate_pad_end"], right, top + rules["poly_endcap"])
-                canvas.cuts("licon_poly", left, contact[0] - licon.below_end, right, contact[1] + licon.below_end)
-
-            # draw the supply bus and each source and drain column; a stack's middle needs no contact
-            canvas.box("met1", *bus)
-            li = self.tech.WIDTH["li"] / 2
-            for index, net in enumerate(nets):
-                if net.startswith("MID"):
-                    continue
-                left, right = frame.diffusion(index)
-                middle = (left + right) / 2
-                canvas.box("li", middle - li, bottom, middle + li, top)
-                canvas.cuts("licon_diff", left, bottom, right, top)
-                if net == "OUT":
-                    metal = STRAP / 2
-                    canvas.cuts("mcon", middle - metal, bottom, middle + metal, top)
-                    canvas.box("met1", middle - metal, bottom, middle + metal, top)
-                    canvas.cuts("via1", middle - metal, bottom, middle + metal, top)
-                else:
-                    metal = li + mcon.above_enclosure
-                    canvas.cuts("mcon", middle - metal, bottom, middle + metal, top)
-                    if device == "nfet":
-                        canvas.box("met1", middle - metal, bus[3] - BUS / 2, middle + metal, top)
-                    else:
-                        canvas.box("met1", middle - metal, bottom, middle + metal, bus[1] + BUS / 2)
+        # draw the rows on the frame inverter
+        for device in ("nfet", "pfet"):
+            frame.draw_row(canvas, device, self.diffusion_nets(device))
 
         # join each column's gate contacts on li and drop it to the bus of its input
+        nfet_contact, pfet_contact = frame.gate_contacts()
         pins = self.pins()
         for column in range(self.columns):
             left, right = frame.gate(column)
@@ -202,30 +149,13 @@ class Nor(Cell):
             canvas.box("li", left, nfet_contact[0], right, pfet_contact[1])
             canvas.cuts("mcon", left, bottom, right, top)
 
-        # draw the input buses and the nitride cut over both rows of poly contacts
+        # draw the input buses
         for port in ("A", "B"):
             canvas.box("met1", *pins[port][1])
-        first, last = frame.gate(0)[0], frame.gate(self.columns - 1)[1]
-        npc = rules["npc_enclosure"]
-        canvas.box("npc", first, nfet_contact[0] - npc, last, pfet_contact[1] + npc)
 
-        # draw the low-threshold implant over both rows of gates
-        threshold = rules["lvtn_enclosure"]
-        canvas.box("lvtn", first - threshold, -threshold, last + threshold, pfet_top + threshold)
-
-        # draw the output plate over every drain
-        canvas.box("met2", *self.output_plate())
-
-        # draw the body taps and the pFET's n-well
-        for box, implant in zip(frame.body_taps(), ("psdm", "nsdm")):
-            for layer in ("tap", "li", "met1"):
-                canvas.box(layer, *box)
-            canvas.cuts("licon_tap", *box)
-            canvas.cuts("mcon", *box)
-            left, bottom, right, top = box
-            enclosure = rules[f"{implant}_enclosure"]
-            canvas.box(implant, left - enclosure, bottom - enclosure, right + enclosure, top + enclosure)
-        canvas.box("nwell", *frame.nwell())
+        # draw the layers over both rows and the bodies
+        frame.draw_cover(canvas)
+        frame.draw_bodies(canvas)
 
         # label the ports
         for port, (metal, box) in pins.items():

@@ -43,7 +43,7 @@ In the booster, DNW sits at VIN, so the p-well junction to the deep n-well is ne
 
 ## Two-input NOR
 
-`Nor` draws a two-input NOR of the inverter's devices, `nfet_01v8_lvt` and `pfet_01v8_lvt` at one gate length, with each body on a port of its own. Its rows, buses and taps lie where an inverter of twice its fingers puts them, so a NOR and an inverter of the same finger widths line up in one row.
+`Nor` draws a two-input NOR of the inverter's devices, `nfet_01v8_lvt` and `pfet_01v8_lvt` at one gate length, with each body on a port of its own. Its rows, buses and taps lie where an inverter of twice its fingers puts them, so a NOR and an inverter of the same finger widths line up in one row. The NOR draws its rows, taps and n-well with the inverter's own drawing methods, so when you change how the inverter draws them, the NOR changes with them.
 
 The nFET row holds the fingers of both inputs in parallel between OUT and VSS. The pFET row holds series stacks. Each stack runs from VDD through the gate of A to a middle diffusion, and on through the gate of B to OUT. Each stack is the mirror of the one before it, so that neighbouring stacks share their VDD or OUT diffusion. The middle diffusion has no contact, and in the SPICE view the middle of stack n is the internal net MIDn.
 
