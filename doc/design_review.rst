@@ -41,8 +41,15 @@ second simulation. The rival-pump study has run both pumps with ideal
 clocks at the nine corners. The inverter is characterised at the same corners,
 and the body-bias leakage run sizes the p-well's feed. Every ngspice run
 that pegpump starts puts back the body-bias resistor's temperature
-coefficients, which ngspice drops. No bench of the booster, oscillator or
-buffer exists, so no row below is closed by a result on the booster.
+coefficients, which ngspice drops.
+
+The clock chain exists too. The ring oscillator, the non-overlap generator,
+the clock buffer and the chain's own body-bias feed are each signed off in
+DRC, LVS, extraction and LEF. The ring's loop closes through the non-overlap
+generator's latch. The clock chain guide (section Sizing) gives the chain's
+schematic runs with the pump at the fifteen project corners, and the ring
+model predicts their clock from the inverter table. No bench of the booster
+exists, so no row below is closed by a result on the booster.
 
 Parts of the work
 -----------------
@@ -73,7 +80,8 @@ passes.
        corner, which are built
    * - clock chain
      - the oscillator, the non-overlap generator and the clock buffers,
-       sized at every corner, and the hand model of the ring's frequency
+       sized at every corner, and the hand model of the ring's frequency,
+       which are built
    * - the booster
      - the booster layout and the timed start-up
    * - benches
@@ -110,7 +118,11 @@ Findings
      - The ring is loaded or sized to run slower than the buffers can
        follow, and the buffers get forward body bias. The plan's limit is a
        clock swing of at least 95% of VIN at the stage capacitors.
-     - The steady bench prints the clock swing at all nine corners on the
+     - The ring's loop closes through the non-overlap generator's latch, so
+       the ring turns only once the latch has settled. The clock chain's
+       schematic sizing (clock chain guide, section Sizing) gives a swing of
+       73.8% to 92.0% of VIN at the eight corners with a clock, under the
+       limit at each. The steady bench prints the clock swing on the
        extracted booster. It belongs to the benches and is not built yet.
    * - 2 Droop and junction capacitance use up the typical margin
      - Droop of the final buffer stage and diode junction capacitance on the
@@ -120,9 +132,12 @@ Findings
        rather than width. Every SPICE view carries junction areas, and the
        hand model includes droop and node capacitance.
      - The junction-area part is in place now. Every SPICE view of this
-       part carries ad, as, pd and ps from the drawn geometry. The droop
-       part waits for the booster, which is not built yet, and its extracted
-       tt steady run prints the droop and VOUT.
+       part carries ad, as, pd and ps from the drawn geometry. The clock
+       chain's schematic sizing gives a droop of 13.7 mV to 58.8 mV at the
+       corners with a clock, 24.5 mV at tt, over the 2 mV limit at each,
+       with the final stage held back by the supply current at ff and 80 C
+       (clock chain guide, section Sizing). The extracted tt steady run
+       belongs to the booster, which is not built yet.
    * - 3 The ss corner at 27 C misses
      - The unbiased ring at ss and 27 C is too slow for VOUT and for
        start-up, and the plan's first runs skipped that corner.
@@ -191,9 +206,12 @@ Findings
      - medium
      - The current comes from forward bias, which the resistor feed weakens
        when hot, not from width.
-     - The steady bench prints the supply current, and the datasheet shows
-       it at ff and 80 C. The bench belongs to the benches and is not built
-       yet.
+     - The clock chain's schematic sizing gives 83.9 uA from VIN at ff and
+       80 C, the most of any corner, with a final stage of 1,024 um of nFET
+       and a feed sized for the chain's own nFET width (clock chain guide,
+       section Sizing). The steady bench prints the supply current, and the
+       datasheet shows it at ff and 80 C. The bench belongs to the benches
+       and is not built yet.
    * - 10 Body-bias leakage needs junction areas
      - With the kit's zero default junction areas, the biased p-well's
        leakage is missing from the runs.
@@ -218,10 +236,10 @@ Cases from the second review of the plan
 ----------------------------------------
 
 A second review read the plan and the specification and simulated
-nothing. Each of its four cases holds for the plan as written, and each
-concerns a part that is not built yet. The rule that each case adds is
-written into that part's row of the pending list, so you find it where the
-part will be built.
+nothing. Each of its four cases holds for the plan as written. The rule
+that each case adds is written into its part's row of the pending list, so
+you find it where the part will be built, and the last column says where
+the case stands now.
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +248,7 @@ part will be built.
    * - Case
      - Failing case
      - Rule added
-     - Where it waits
+     - Where it stands
    * - Supply current without a limit
      - The benches feed VIN from a stiff source, so a booster that runs
        fast when hot draws more than the photovoltaic cell gives at 0.30 V
@@ -244,14 +262,20 @@ part will be built.
        all nine corners pass.
      - The kit's sf and fs corners at -20, 27 and 80 C join the project's
        steady and start-up runs under the same limits.
-     - the corner-crossing study, in the benches
+     - The clock chain's schematic sizing runs all six and gives no clock
+       at the stage capacitors at any of them, a listed miss (clock chain
+       guide, section Sizing). The steady and start-up runs there belong to
+       the benches.
    * - Buffer ratio of four at ss and 27 C
      - By the plan's own delay figures, a buffer stage that drives four
        times its gate cannot reach the rail within the biased ring's
        half period at ss and 27 C.
      - Each buffer stage is about twice the last, with stages added to keep
        the final size and polarity.
-     - the clock buffer, in the clock chain
+     - The case holds. With four stages, each four times the last, the
+       schematic gives no clock at the stage capacitors at ss and at tt, and
+       the clock buffer has eight stages, each twice the last (clock chain
+       guide, section Sizing).
    * - No stated maximum of VOUT
      - Every VOUT row has only a minimum, so a load on the rail sees far
        more than 1 V at VIN 0.50 V without any row failing.
@@ -286,16 +310,21 @@ case whose test is not built yet says so.
        deliver.
      - The hand models guide (section Dickson pump, Clock floor) gives the
        floor at each of the fifteen project corners from ngspice start-up
-       runs, made by ``make clock-floor``. The clock chain's sizing against
-       it comes with the clock chain and is not built yet.
+       runs, made by ``make clock-floor``. The clock chain guide (section
+       Sizing) sets the clock at each corner beside its floor. The clock
+       meets the floor at tt, tt_hot, ss_hot, ff and ff_hot, misses it at ss
+       and ff_cold, and gives no clock at the six skewed corners, each a
+       listed miss with what limits it there.
    * - 16 No clock target at ss and 27 C
      - With a taper of four the clock at ss is too slow for the output to
        reach 1.0 V within 2 ms, even at full swing.
      - The same per-corner floor includes start-up, at ss, sf and fs at
        27 C as well.
      - The floor at ss, sf and fs at 27 C is in the same table. The clock
-       chain's sizing report, which gives the clock at those corners, and
-       the start-up row in CI with the benches are not built yet.
+       chain's schematic sizing gives 467 kHz at ss, under its floor of
+       794 kHz, and no clock at sf or fs (clock chain guide, section
+       Sizing). The start-up row in CI belongs to the benches and is not
+       built yet.
    * - 17 Cross-check tolerances set on ideal clocks
      - Slow edges and a swing of 95% cost more than the model's agreement
        with ideal clocks, and the booster's clock lies outside the range the
@@ -315,8 +344,11 @@ case whose test is not built yet says so.
        bench and a halved clock inside a window of 1.5.
      - The ring model holds ``f_clk_hz`` within a factor of 1.3 at every
        judged corner, and the Dickson model uses the measured clock.
-     - A ring-model test in which a halved clock falls outside the window at
-       each judged corner comes with the clock chain. Not built yet.
+     - The ring model (hand models guide, section Ring model) lies within
+       1.3 of the chain's schematic clock at the eight corners with a clock,
+       from 0.849 at ff_cold to 1.137 at ss, and a test holds a halved clock
+       outside the window at each of them (``tests/test_clock_sizing.py``).
+       The other seven corners give no clock to judge.
    * - 19 Hot presets outside the settling test
      - The model reads high at the hot corners, and at ff_hot the output
        settles so slowly that a run preset high can still read high when

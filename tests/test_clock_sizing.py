@@ -89,3 +89,30 @@ def test_first_look_refuses_overlapping_phases():
     vout, startup, reason = clock_sizing.first_look(corners.named("tt"), figures(dead=-0.05), {})
     print(vout, startup, reason)
     assert vout is None and startup is None and reason == "the phases overlap"
+
+
+# Clock and p-well voltage of the chain at each corner with a clock, from the sizing run of the clock
+# chain guide (section Sizing)
+SIZED = {
+    "tt": (1.4322e6, 0.28547),
+    "tt_cold": (3.164e5, 0.30048),
+    "tt_hot": (3.5248e6, 0.19445),
+    "ss": (4.6681e5, 0.28655),
+    "ss_hot": (1.6008e6, 0.19767),
+    "ff_cold": (9.555e5, 0.29987),
+    "ff": (3.4199e6, 0.28745),
+    "ff_hot": (6.8484e6, 0.19999),
+}
+
+
+@pytest.mark.parametrize("corner", list(SIZED))
+def test_ring_model_holds_the_sized_clock_and_not_half(corner):
+    from pegpump.models import inverter_table, ring_model
+
+    table = inverter_table.read(ring_model.TABLE)
+    frequency, well = SIZED[corner]
+    figures = Figures(frequency=frequency, swing=0.9, droop=0.02, dead=0.1, edge=0.3, duty1=0.3, duty2=0.4, supply=1e-5, pwell=well, vout=1.0)
+    model, ratio = clock_sizing.ring_ratio(table, corner, figures)
+    print(f"{corner}: clock {frequency / 1e3:.0f} kHz, model {model / 1e3:.0f} kHz, ratio {ratio:.3f}")
+    assert ring_model.within(model, frequency)
+    assert not ring_model.within(model, frequency / 2)

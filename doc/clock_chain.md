@@ -80,6 +80,129 @@ Every gate has a gate length of 0.35 um, and every gate's nFETs are four times a
 
 The buffer's eight stages each double the last, from 8 um to 1,024 um of nFET. `chain_bias` is the `BodyBias` generator in six segments, 667 kOhm, which feeds the p-wells of the whole chain.
 
+## Sizing
+
+The chain is sized on the schematic against the targets below, with the pump's own cell as its load. `make clock-chain` runs `signoff sim signoff/booster.toml clock_chain clock_start --schematic` at the fifteen project corners, then a few runs of its own, and writes `build/study/clock_chain/clock_chain.md`. Every figure in this section comes from one such run, made once for this guide.
+
+| Target at every corner | Limit |
+|---|---|
+| clock at the stage capacitors | at or above the corner's clock floor (hand models guide, section Clock floor) |
+| swing at the stage capacitors | at least 95% of VIN |
+| final-stage droop | at most 2 mV |
+| dead time between the phases | at least 2% of the period |
+| VIN current | at most 100 uA |
+
+### Benches
+
+The bench `clock_chain` runs the chain with `dickson_pump`, 2 MOhm and 1 nF for 60 us at VIN 0.30 V, with the p-well and every pump node preset near VOUT of 1.0 V. The bench `clock_start` runs the same circuit for 200 us from rest, with every node at 0 V and VIN stepped at 1 us, and no other kick. After each run, `pegpump.models.clock_figures` measures the last four whole periods of both clocks at the stage capacitors.
+
+| Figure | How it is measured |
+|---|---|
+| clock | from the rises of clock 1 through VIN / 2 |
+| swing | the mean high level less the mean low level, each over 50% to 80% of its phase, for the worse clock |
+| droop | the larger shortfall of those levels from VIN or from 0 V |
+| dead time | the shorter gap from one clock falling through VIN / 2 to the other rising through it |
+| edge | the slowest 10% to 90% edge of either clock |
+| duty | each clock's time above VIN / 2 |
+| VIN current | the mean current drawn from VIN |
+
+A run with fewer than four whole periods of both clocks through VIN / 2 gives no figures, and the corner is listed as having no clock.
+
+### Choices
+
+**The loop through the latch.** In scratch runs made while sizing, which are not kept, a free-running ring of three inverters drove the non-overlap generator's latch. At tt and at ss the ring turned before the latch had settled, and one phase stayed low. The ring's loop therefore closes through the latch, so the ring can only turn once the latch has settled, and the clock's period is the time around that loop.
+
+**nFET-to-pFET ratio.** The inverter table gives the pFET's current per um with its n-well at VIN over the biased nFET's at 0.30 V as 21 at tt, 6.3 at ss, 0.38 at sf and 354 at fs. The chain takes nFETs four times as wide as the pFETs, a little under the balance at ss, where the nFET is weakest against the floor. In the same scratch runs a bare ring of ratio 4 still oscillated at sf, and one of ratio 8 ran too slowly there, while no ratio from 4 to 32 gave a ring of full swing at fs.
+
+**The pFETs' n-well.** It sits at VIN and joins the deep n-well. Forward bias of the pFETs would need their n-wells outside the deep n-well with a feed of their own, since the deep n-well must stay at VIN so that the p-well's junction to it is never forward-biased. It would also widen the gap between the corners, because it strengthens the pFET most where it is already the stronger device.
+
+**The taper.** The plan's taper of four stages, each four times the last, gives no clock at the stage capacitors at ss or at tt, with the same final stage. The buffer therefore has eight stages, each twice the last, to the same 1,024 um of nFET.
+
+| Corner | Buffer | Clock | Swing | Dead time | VIN current |
+|---|---|---|---|---|---|
+| ss | four stages, each four times the last | no clock at the stage capacitors | | | |
+| ss | eight stages, each twice the last | 467 kHz | 78.6% | 15.6% | 3.9 uA |
+| tt | four stages, each four times the last | no clock at the stage capacitors | | | |
+| tt | eight stages, each twice the last | 1,432 kHz | 87.9% | 11.5% | 12.8 uA |
+
+These runs are the study's own, with the body-bias resistor's temperature coefficients put back.
+
+**The final stage.** A larger final stage would raise the swing and lower the droop at every corner, but at ff_hot the chain already draws 83.9 uA of the 100 uA that the photovoltaic cell gives. Each stage of the taper adds gate capacitance that switches at 6.8 MHz there, so the final stage stays at 1,024 um of nFET.
+
+**The p-well's feed.** The chain holds 4,160 um of nFET. The least feed of the body-bias leakage rule, 2,674 MOhm um over that width, is 643 kOhm, so `chain_bias` has six segments. In scratch runs with the 25 segments of `body_bias`, the p-well fell to about 0.17 V when hot, the phases overlapped at ff_hot and its swing fell to 64%.
+
+### Results
+
+| Corner | Floor | Clock | Swing | Droop | Dead time | Duty 1/2 | VIN current | P-well | From rest |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 562 kHz | 1,432 kHz | 87.9% | 24.5 mV | 11.5% | 30/43% | 12.8 uA | 0.285 V | starts |
+| tt_cold | none | 316 kHz | 89.8% | 23.1 mV | 12.0% | 31/41% | 2.4 uA | 0.300 V | starts |
+| tt_hot | 1,120 kHz | 3,525 kHz | 80.1% | 48.8 mV | 12.1% | 27/45% | 38.0 uA | 0.194 V | starts |
+| ss_cold | none | no clock | | | | | | | no clock in 200 us |
+| ss | 794 kHz | 467 kHz | 78.6% | 58.8 mV | 15.6% | 26/37% | 3.9 uA | 0.287 V | starts |
+| ss_hot | 891 kHz | 1,601 kHz | 82.2% | 39.2 mV | 14.6% | 27/41% | 17.1 uA | 0.198 V | starts |
+| ff_cold | 1,000 kHz | 956 kHz | 92.0% | 13.7 mV | 9.1% | 31/45% | 7.3 uA | 0.300 V | starts |
+| ff | 708 kHz | 3,420 kHz | 88.6% | 20.3 mV | 9.5% | 30/45% | 30.7 uA | 0.287 V | starts |
+| ff_hot | 2,240 kHz | 6,848 kHz | 73.8% | 45.9 mV | 13.2% | 23/43% | 83.9 uA | 0.200 V | starts |
+| sf_cold | 708 kHz | no clock | | | | | | | no clock in 200 us |
+| sf | 891 kHz | no clock | | | | | | | no clock in 200 us |
+| sf_hot | 3,550 kHz | no clock | | | | | | | no clock in 200 us |
+| fs_cold | none | no clock | | | | | | | no clock in 200 us |
+| fs | 1,780 kHz | no clock | | | | | | | no clock in 200 us |
+| fs_hot | 708 kHz | no clock | | | | | | | no clock in 200 us |
+
+VIN current stays under 100 uA and the dead time over 2% at every corner with a clock. The clock meets its floor at tt, tt_hot, ss_hot, ff, ff_hot, and misses it at ss and, by 4%, at ff_cold. No corner meets the swing or the droop target.
+
+### First look at VOUT and start-up
+
+These are not sign-off figures. The Dickson model of the hand models guide takes each corner's measured clock, swing, edge and dead time and gives VOUT into 2 MOhm and the start-up time to 1.0 V.
+
+| Corner | VOUT | Start-up |
+|---|---|---|
+| tt | 0.979 V | none |
+| tt_cold | 0.671 V | none |
+| tt_hot | 0.696 V | none |
+| ss | 0.704 V | none |
+| ss_hot | 0.377 V | none |
+| ff_cold | 0.919 V | none |
+| ff | 1.121 V | 0.48 ms |
+| ff_hot | 0.292 V | none |
+
+The model reads low here, because it takes the measured 10% to 90% edge as a straight ramp, while the chain's edges are fast at first and then creep towards the rail. A scratch run of the sizing bench at tt, lengthened to 1 ms and not kept, ended at 1.049 V and still rising by about 1 mV every 50 us. The benches will settle VOUT on the extracted booster.
+
+### Ring model
+
+The ring model of the hand models guide (section Ring model) predicts each clock from the inverter table, given the run's p-well voltage. It lies within a factor of 1.3 of the clock at all eight corners that have one.
+
+| Corner | Clock | Model | Model over clock |
+|---|---|---|---|
+| tt | 1,432 kHz | 1,396 kHz | 0.974 |
+| tt_cold | 316 kHz | 322 kHz | 1.017 |
+| tt_hot | 3,525 kHz | 3,184 kHz | 0.903 |
+| ss | 467 kHz | 531 kHz | 1.137 |
+| ss_hot | 1,601 kHz | 1,601 kHz | 1.000 |
+| ff_cold | 956 kHz | 811 kHz | 0.849 |
+| ff | 3,420 kHz | 2,973 kHz | 0.869 |
+| ff_hot | 6,848 kHz | 5,999 kHz | 0.876 |
+
+The seven corners with no clock have nothing to judge.
+
+### Where the chain misses, and why
+
+| Corners | Miss | What limits it |
+|---|---|---|
+| sf_cold, sf, sf_hot | no clock at the stage capacitors | the kit's sf pFET carries 0.99 to 119 nA/um at 0.30 V, against 10.8 to 117 nA/um for the biased nFET, so every pull-up of the chain is four to forty times weaker than its pull-down at the chosen ratio |
+| fs_cold, fs, fs_hot | no clock at the stage capacitors | the reverse, a biased nFET of 1.0 to 23 nA/um against a pFET of 976 to 3,490 nA/um |
+| ss_cold | no clock at the stage capacitors | the biased nFET carries 1.5 nA/um, and no clock meets VOUT and start-up there in any case |
+| ss, ff_cold | clock under the floor | the time around the loop, six gate delays and the latch's, with the biased nFET at 7.85 nA/um at ss |
+| every corner | swing and droop | the final stage of 1,024 um of nFET, which the VIN current at ff_hot holds back, and edges of 11% to 41% of the period |
+
+The skewed corners show that at 0.30 V no single ratio of nFET to pFET width serves both sf and fs. A chain that runs there needs more than a ratio, for example a bias on each kind of well that sets the two currents against each other, which is beyond this part of the work.
+
+### Not run
+
+The figures above are on the schematic, not the extracted layout. The VOUT and start-up time of the booster are a first look only, and the start-up run from rest lasts 200 us, not the 2 ms of the start-up row. The runs at the corners with no clock were not followed up with longer runs.
+
 ## Layout
 
 The three cells share one layout generator, `GateRow` in `pegpump/cells/gate_row.py`. It places the gates in a row from left to right, in the order of the netlist.
