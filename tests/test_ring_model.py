@@ -210,40 +210,22 @@ def delays(**slower):
     return found
 
 
-def test_phase1_rises_after_the_later_input():
-    # slow DELAY2's fall, then PHASE2's
-    slow_delay = ring_model.arrivals(delays(DELAY2_fall=50e-9))
-    slow_phase = ring_model.arrivals(delays(PHASE2_fall=50e-9))
-    for name, times in (("DELAY2 late", slow_delay), ("PHASE2 late", slow_phase)):
-        print(f"{name}: DELAY2 falls at {times['DELAY2', 'fall'] * 1e9:.0f} ns, PHASE2 at {times['PHASE2', 'fall'] * 1e9:.0f} ns, PHASE1 rises at {times['PHASE1', 'rise'] * 1e9:.0f} ns")
-    assert slow_delay["DELAY2", "fall"] > slow_delay["PHASE2", "fall"]
-    assert slow_delay["PHASE1", "rise"] == pytest.approx(slow_delay["DELAY2", "fall"] + 1e-9)
-    assert slow_phase["PHASE2", "fall"] > slow_phase["DELAY2", "fall"]
-    assert slow_phase["PHASE1", "rise"] == pytest.approx(slow_phase["PHASE2", "fall"] + 1e-9)
-
-
-def test_phase2_rises_after_the_later_input():
-    # slow INB's fall, then PHASE1's
-    slow_inverter = ring_model.arrivals(delays(INB_fall=50e-9))
-    slow_phase = ring_model.arrivals(delays(PHASE1_fall=50e-9))
-    for name, times in (("INB late", slow_inverter), ("PHASE1 late", slow_phase)):
-        print(f"{name}: INB falls at {times['INB', 'fall'] * 1e9:.0f} ns, PHASE1 at {times['PHASE1', 'fall'] * 1e9:.0f} ns, the period is {times['PHASE2', 'rise'] * 1e9:.0f} ns")
-    assert slow_inverter["INB", "fall"] > slow_inverter["PHASE1", "fall"]
-    assert slow_inverter["PHASE2", "rise"] == pytest.approx(slow_inverter["INB", "fall"] + 1e-9)
-    assert slow_phase["PHASE1", "fall"] > slow_phase["INB", "fall"]
-    assert slow_phase["PHASE2", "rise"] == pytest.approx(slow_phase["PHASE1", "fall"] + 1e-9)
-
-
-def test_an_output_falls_only_after_it_rose():
-    # slow PHASE1's rise past DELAY2's rise, then leave it before
-    late_rise = ring_model.arrivals(delays(PHASE1_rise=50e-9))
-    early_rise = ring_model.arrivals(delays(DELAY2_rise=50e-9))
-    for name, times in (("PHASE1 rises late", late_rise), ("DELAY2 rises late", early_rise)):
-        print(f"{name}: PHASE1 rises at {times['PHASE1', 'rise'] * 1e9:.0f} ns, DELAY2 at {times['DELAY2', 'rise'] * 1e9:.0f} ns, PHASE1 falls at {times['PHASE1', 'fall'] * 1e9:.0f} ns")
-    assert late_rise["PHASE1", "rise"] > late_rise["DELAY2", "rise"]
-    assert late_rise["PHASE1", "fall"] == pytest.approx(late_rise["PHASE1", "rise"] + 1e-9)
-    assert early_rise["DELAY2", "rise"] > early_rise["PHASE1", "rise"]
-    assert early_rise["PHASE1", "fall"] == pytest.approx(early_rise["DELAY2", "rise"] + 1e-9)
+@pytest.mark.parametrize(
+    "output, first, second",
+    [
+        (("PHASE1", "rise"), ("DELAY2", "fall"), ("PHASE2", "fall")),
+        (("PHASE2", "rise"), ("INB", "fall"), ("PHASE1", "fall")),
+        (("PHASE1", "fall"), ("PHASE1", "rise"), ("DELAY2", "rise")),
+    ],
+    ids=["PHASE1 rises after both inputs fall", "PHASE2 rises after both inputs fall", "PHASE1 falls only after it rose"],
+)
+def test_edge_waits_for_the_later_arrival(output, first, second):
+    # slow each of the two arrivals in turn, so that each is the later one once
+    for late, early in ((first, second), (second, first)):
+        times = ring_model.arrivals(delays(**{f"{late[0]}_{late[1]}": 50e-9}))
+        print(f"{late} late: {late} at {times[late] * 1e9:.0f} ns, {early} at {times[early] * 1e9:.0f} ns, {output} at {times[output] * 1e9:.0f} ns")
+        assert times[late] > times[early]
+        assert times[output] == pytest.approx(times[late] + 1e-9)
 
 
 def test_missing_delay():
