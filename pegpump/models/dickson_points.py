@@ -65,9 +65,9 @@ class Point:
         cycles = TIME_CONSTANTS * self.frequency * OUTPUT_CAPACITANCE / conductance
         return int(max(math.ceil(cycles / 100) * 100, LEAST_CYCLES))
 
-    def run(self, preset):
-        """The ngspice run of the signed-off pump at this point, from a preset."""
-        return pump_bench.Run(
+    def clocked(self):
+        """The fields that every ngspice run of this point shares."""
+        return dict(
             pump=catalogue.PUMP,
             corner=corners.named(self.corner),
             frequency=self.frequency,
@@ -76,24 +76,15 @@ class Point:
             swing=self.swing * VIN,
             edge_time=self.edge / self.frequency,
             output_capacitance=OUTPUT_CAPACITANCE,
-            preset=preset,
-            cycles=self.cycles(),
         )
 
+    def run(self, preset):
+        """The ngspice run of the signed-off pump at this point, from a preset."""
+        return pump_bench.Run(**self.clocked(), preset=preset, cycles=self.cycles())
 
     def startup(self, limit):
         """The ngspice start-up run of the signed-off pump at this point, from rest, ending at `limit` s."""
-        return pump_bench.Startup(
-            pump=catalogue.PUMP,
-            corner=corners.named(self.corner),
-            frequency=self.frequency,
-            load=self.load,
-            vin=VIN,
-            swing=self.swing * VIN,
-            edge_time=self.edge / self.frequency,
-            output_capacitance=OUTPUT_CAPACITANCE,
-            limit=limit,
-        )
+        return pump_bench.Startup(**self.clocked(), limit=limit)
 
 
 # The points of the comparison: the locked corners at two clocks into 2 MOhm, the loads and a slower
