@@ -1,6 +1,6 @@
 """The cells that pegpump builds"""
 
-from .cells import BodyBias, ClockBuffer, DicksonPump, DnwRing, Inverter, IsolatedInverter, MimArray, NativeDiode, Nonoverlap, Nor, RingOscillator, TapRing
+from .cells import BodyBias, Booster, ClockBuffer, ClockDrive, DicksonPump, DnwRing, Inverter, IsolatedInverter, MimArray, NativeDiode, Nonoverlap, Nor, RingOscillator, TapRing
 from .units import um
 
 # Diode of the pump: 200 um of nfet_05v0_nvt at 0.9 um, as eight fingers of 25 um
@@ -81,6 +81,12 @@ BUFFER = ClockBuffer(
 # where the chain's nFETs would otherwise fall far behind its pFETs.
 CHAIN_BIAS = BodyBias(name="chain_bias", width=0.35 * um, length=20 * um, segments=6)
 
+# The first clock drive: the chain above, all from VIN, in one cell with the ports that the pump needs
+DRIVE = ClockDrive(name="clock_drive", bias=CHAIN_BIAS, ring=RING_OSCILLATOR, nonoverlap=NONOVERLAP, buffer=BUFFER)
+
+# The booster: the clock drive above the pump, laid out whole
+BOOSTER = Booster(name="booster", drive=DRIVE, pump=PUMP)
+
 CELLS = [
     PUMP_DIODE,
     RIVAL_DIODE,
@@ -98,4 +104,6 @@ CELLS = [
     RING_OSCILLATOR,
     NONOVERLAP,
     BUFFER,
+    DRIVE,
+    BOOSTER,
 ]

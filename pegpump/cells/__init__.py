@@ -1,7 +1,9 @@
 """pegpump cells"""
 
 from .body_bias import BodyBias
+from .booster import Booster
 from .clock_buffer import ClockBuffer
+from .clock_drive import ClockDrive
 from .dickson_pump import DicksonPump
 from .dnw_ring import DnwRing
 from .inverter import Inverter
@@ -15,7 +17,9 @@ from .tap_ring import TapRing
 
 __all__ = [
     "BodyBias",
+    "Booster",
     "ClockBuffer",
+    "ClockDrive",
     "DicksonPump",
     "DnwRing",
     "Inverter",

@@ -143,6 +143,22 @@ class GateRow(Cell):
         }
         return {port: boxes.get(port) or ("met3", plan.tracks[port]) for port in self.ports}
 
+    def supply_straps(self):
+        """The met2 straps from the VDD rail up to the n+ ring's top, one or more above each gate."""
+        plan = self.plan
+        ring, (_, y) = plan.dnw_ring.rings()[1]
+        ring_top = ring.outline()[3] + y
+        straps = []
+        for pins in plan.pins:
+            left, _, right, _ = pins["VDD"][1]
+            straps += [(start, plan.rail[1], end, ring_top) for start, end in plan.pieces(left, right)]
+        return straps
+
+    def well_side(self, side):
+        """The p+ ring's left (0) or right (1) side, which carries PWELL on met1."""
+        ring = self.plan.dnw_ring.rings()[0][0]
+        return ring.sides()[side]
+
     # -- views
 
     def draw(self, cell, library):
@@ -198,14 +214,10 @@ class GateRow(Cell):
                     canvas.box("met1", start, bottom, end, rail[3])
 
         # join the rail to the n+ ring above each gate
-        ring, (_, y) = plan.dnw_ring.rings()[1]
-        ring_top = ring.outline()[3] + y
-        for pins in plan.pins:
-            left, _, right, _ = pins["VDD"][1]
-            for start, end in plan.pieces(left, right):
-                canvas.box("met2", start, rail[1], end, ring_top)
-                canvas.cuts("via1", start, rail[1], end, rail[3])
-                canvas.cuts("via1", start, ring_top - tap, end, ring_top)
+        for left, bottom, right, top in self.supply_straps():
+            canvas.box("met2", left, bottom, right, top)
+            canvas.cuts("via1", left, bottom, right, rail[3])
+            canvas.cuts("via1", left, top - tap, right, top)
 
         # lead each signal pin to its column, climbing to met2 where it starts on met1
         for lead in plan.leads:
