@@ -22,6 +22,8 @@ pegpump is a Python library of SKY130 layout primitives and the low-voltage boos
 | `ring_oscillator` | three `ring_inverter` in a line, each of one nFET finger of 8 um and two pFET fingers of 1 um at 0.35 um, in one isolated p-well inside a p+ substrate ring; its loop closes through `nonoverlap` | IN, OUT, VDD, VSS, PWELL |
 | `nonoverlap` | three `nonoverlap_inverter`, each the size of `ring_inverter`, and two cross-coupled `nonoverlap_nor` of one nFET finger of 8 um for each input and four series pFET stacks of 1 um, in the same kind of well | IN, PHASE1, PHASE2, VDD, VSS, PWELL |
 | `clock_buffer` | eight inverter stages, each twice the last, from 8 um to 1,024 um of nFET with a quarter of that in pFET, in the same kind of well | IN, OUT, VDD, VSS, PWELL |
+| `clock_drive` | `chain_bias`, `ring_oscillator`, `nonoverlap` and one `clock_buffer` for each phase, in three rows with spines of VIN, VSS and PWELL on the left | CLK1, CLK2, VIN, VSS |
+| `booster` | `clock_drive` above `dickson_pump`, laid out whole in 228.4 um by 374.6 um | VIN, VOUT, VSS |
 
 Every port is labelled on metal in the cell's top level. Every transistor's SPICE line carries its junction areas and perimeters (ad, as, pd, ps) from the drawn geometry. The MIM array reports its modelled capacitance with `capacitance("tt")` and `capacitance("low")`. `doc/primitives.md` describes the inverter, the NOR, the rings and the body-bias resistor, and `doc/clock_chain.md` the clock chain's cells, whose sizes are provisional.
 

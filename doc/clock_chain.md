@@ -245,3 +245,46 @@ You can size the chain freely. The generators stay DRC and LVS clean for stages 
 ## Sign-off
 
 Each cell is listed in `signoff/booster.toml` and checked by `signoff run signoff/booster.toml`. `signoff extract signoff/booster.toml nonoverlap` writes the extracted netlist to `build/extracted/nonoverlap.spice` in seconds. The tests in `tests/test_clock_chain.py` check each netlist and the supply joins in the layout.
+
+## The booster
+
+`ClockDrive` holds the whole chain in one cell whose ports are the ones that the pump needs, CLK1, CLK2, VIN and VSS. `Booster` places it above `dickson_pump` and joins them. Any other drive with the same ports and pins can take its place, and the pump stays where it is.
+
+| Port | Layout |
+|---|---|
+| VIN | a met4 riser from the pump's input bus to the drive's VIN spine |
+| VOUT | a met2 lead from the pump's output bus down past its guard ring |
+| VSS | a met1 strap from the pump's guard ring to the drive's VSS spine |
+
+Inside the drive, the buffer of CLK2 lies at the bottom, the buffer of CLK1 above it, and the ring, the non-overlap generator and `chain_bias` on top. Signals leave each row on met3 along their own tracks, and the two phases run down met4 columns in the channel on the left. Each row's VDD straps climb on met2 to a VIN bar above the row. The clocks cross to the pump's buses on met3 and drop onto them on met2.
+
+The booster measures 85,676 um2 in sign-off, against the specification's 150,000 um2. It passes drc, lvs, pex and lef, and it is extracted with wire resistance (`parasitics = "rc"`).
+
+## Simulation cost of the booster
+
+The extracted booster holds 642 transistors (266 `nfet_01v8_lvt`, 304 `pfet_01v8_lvt` and 72 `nfet_05v0_nvt`), 64 MIM units and 6 resistor segments. With resistance it also holds 34,256 resistors and 720 capacitors.
+
+The start-up deck `benches/booster_start.sp` is registered as the bench `booster_start`, which no locked row reads. Every run below took the first 100 us from rest with `--at stop=100u`, with Gear integration and a step limit of 10 ns, on one core each.
+
+| Netlist | tt, CPU s per simulated us | ff_hot, CPU s per simulated us |
+|---|---|---|
+| schematic | 0.60 | 1.13 |
+| extracted, capacitance only | 0.67 | 1.56 |
+| extracted, with resistance | about 31 | not finished |
+
+The extracted runs with resistance did not finish 100 us within signoff's 30 minutes at either corner. The figure at tt comes from an own run of the same deck cut to 3 us, which took 94 s. The schematic figures come from the deck's CPU lines and the others from ngspice's transient time.
+
+At these rates a 2 ms start-up costs about 20 CPU minutes at tt and 52 at ff_hot on the extracted netlist without resistance, and about 17 CPU hours at tt with resistance. A start-up run and a 60 us steady run at each of the nine locked corners therefore need at least 3 to 8 core-hours on the capacitance-only netlist, and far more with resistance, against the plan's 70 core-minutes on two cores. CI can't hold the start-up rows until the run's cost falls by a factor of 5 to 10 without resistance, or far more with it.
+
+## The extracted booster at tt
+
+These figures come from the steady deck `booster_steady` at tt, 60 us from presets near the working point.
+
+| Figure | Schematic | Extracted, capacitance only |
+|---|---|---|
+| clock | 1,432 kHz | 935 kHz |
+| swing at the stage capacitors | 87.8% | 90.7% |
+| VIN current | 12.8 uA | 11.4 uA |
+| VOUT into 2 MOhm, mean of the last periods | 1.005 V | 1.003 V |
+
+The extracted clock is 35% slower than the schematic's. The ring model gives about 1.39 MHz at tt, 1.49 times the extracted clock, so it misses its window of 1.3 there. VOUT here is the preset's value after 60 us, not a settled one. The oscillator starts from rest in the extracted booster at tt without resistance, with its first clock edge 1.94 us after the run starts. The steady and start-up runs with resistance were not finished.
