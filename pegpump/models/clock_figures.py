@@ -67,25 +67,27 @@ class Figures:
         return [f"{name} = {value:.6g}" for name, value in values.items()]
 
 
-def read(path):
-    """{column: array} and the time axis of the bench's wrdata file; a garbled file raises ValueError."""
+def read(path, columns=COLUMNS):
+    """{column: array} and the time axis of a bench's wrdata file of `columns`; a garbled file raises ValueError."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
 
     # read every line as numbers
-    table = read_numbers(path, 2 * len(COLUMNS))
+    table = read_numbers(path, 2 * len(columns))
     if len(table) < 2:
         raise ValueError(f"{path}: fewer than two rows")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: a value is not a finite number")
 
     # check that every column shares the time axis
     time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
+    if time[0] < 0 or np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time does not rise from row to row")
-    for index in range(1, len(COLUMNS)):
+    for index in range(1, len(columns)):
         if np.any(np.abs(table[:, 2 * index] - time) > 1e-15):
-            raise ValueError(f"{path}: column {COLUMNS[index]} has a time axis of its own")
-    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+            raise ValueError(f"{path}: column {columns[index]} has a time axis of its own")
+    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(columns)}
 
 
 def crossings(time, voltage, level, rising):

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import clock_figures
 from .clock_figures import crossings
-from .diode_table import read_numbers
 
 # Level that VOUT must pass (specification row startup_1v)
 LEVEL = 1.0
@@ -61,26 +61,8 @@ class Figures:
 
 
 def read(path):
-    """{column: array} and the time axis of the bench's wrdata file; a garbled file raises ValueError."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-
-    # read every line as numbers
-    table = read_numbers(path, 2 * len(COLUMNS))
-    if len(table) < 2:
-        raise ValueError(f"{path}: fewer than two rows")
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: a value is not a finite number")
-
-    # check that every column shares the time axis
-    time = table[:, 0]
-    if time[0] < 0 or np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time does not rise from row to row")
-    for index in range(1, len(COLUMNS)):
-        if np.any(np.abs(table[:, 2 * index] - time) > 1e-15):
-            raise ValueError(f"{path}: column {COLUMNS[index]} has a time axis of its own")
-    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+    """{column: array} and the time axis of the start-up bench's wrdata file; a garbled file raises ValueError."""
+    return clock_figures.read(path, COLUMNS)
 
 
 def cpu_seconds(text, ticks_per_second):
