@@ -28,7 +28,7 @@ models: views
 
 # run the isolated inverter's p-well leakage and size its feed resistor
 leakage: views
-	$(PYTHON) -m pegpump.models.body_leakage --spice build/spice --out build/leakage
+	$(PYTHON) -m pegpump.studies.body_leakage --spice build/spice --out build/leakage
 
 # check the built views, then sign them off
 signoff: views models check-views check-rings
@@ -55,19 +55,19 @@ check-rings: views
 
 # simulate the rival pump against the signed-off one with ideal clocks, outside CI
 study: $(INSTALLED)
-	$(PYTHON) -m pegpump.models.rival_pumps --tables views/characterisation --out build/study/rival_pumps
+	$(PYTHON) -m pegpump.studies.rival_pumps --tables views/characterisation --out build/study/rival_pumps
 
 # set the Dickson model beside ngspice at every point of its table, outside CI
 dickson-points: $(INSTALLED)
-	$(PYTHON) -m pegpump.models.dickson_points --tables views/characterisation --out build/study/dickson_points
+	$(PYTHON) -m pegpump.studies.dickson_points --tables views/characterisation --out build/study/dickson_points
 
 # find the lowest clock that meets VOUT and start-up at every project corner, outside CI
 clock-floor: $(INSTALLED)
-	$(PYTHON) -m pegpump.models.clock_floor --tables views/characterisation --out build/study/clock_floor
+	$(PYTHON) -m pegpump.studies.clock_floor --tables views/characterisation --out build/study/clock_floor
 
 # run the clock chain with the pump on the schematic at every project corner, outside CI
 clock-chain: views
-	$(PYTHON) -m pegpump.models.clock_sizing --tables views/characterisation --out build/study/clock_chain
+	$(PYTHON) -m pegpump.studies.clock_sizing --tables views/characterisation --out build/study/clock_chain
 
 # set the clock frequency model beside the ring's bench at every project corner, outside CI
 ring-model: $(INSTALLED)

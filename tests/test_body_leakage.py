@@ -7,11 +7,11 @@ import numpy as np
 import pytest
 
 from pegpump import catalogue, corners, spice
-from pegpump.models import body_leakage
-from pegpump.models.body_leakage import Case
+from pegpump.studies import body_leakage
+from pegpump.studies.body_leakage import Case
 from pegpump.models.diode_table import read_numbers
 
-# Figures of the primitives guide, section Body-bias resistor, from python -m pegpump.models.body_leakage
+# Figures of the primitives guide, section Body-bias resistor, from python -m pegpump.studies.body_leakage
 DOCUMENTED = {
     "tied_a": 89.31e-6,
     "fed_a": 96.7e-9,

@@ -393,7 +393,7 @@ def test_large_final_stage_builds(tmp_path):
 
 
 def test_chain_feed_meets_the_least_feed():
-    from pegpump.models import body_leakage
+    from pegpump.studies import body_leakage
 
     # total the nFET width of the chain, both buffers included, with a NOR's fingers for each input
     def width(cell):

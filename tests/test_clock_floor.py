@@ -5,7 +5,8 @@ import math
 import pytest
 
 from pegpump import corners, spice
-from pegpump.models import clock_floor, pump_bench
+from pegpump.models import pump_bench
+from pegpump.studies import clock_floor
 
 
 def test_startup_time_by_hand():

@@ -3,7 +3,7 @@
 import pytest
 
 from pegpump import corners
-from pegpump.models import clock_sizing
+from pegpump.studies import clock_sizing
 from pegpump.models.clock_figures import Figures
 
 # Lines as signoff sim prints them, one run passing and one whose post script failed

@@ -8,7 +8,8 @@ import pytest
 
 from pegpump import catalogue, corners, spice
 from pegpump.cells import DicksonPump
-from pegpump.models import diode_table, dickson, dickson_points, pump_bench
+from pegpump.models import diode_table, dickson, pump_bench
+from pegpump.studies import dickson_points
 
 TABLES = Path(__file__).resolve().parents[1] / "views" / "characterisation"
 

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from pegpump.models import dickson_points
+from pegpump.studies import dickson_points
 
 
 def judgement(simulated, seven=0.95, half=0.90):

@@ -1,7 +1,7 @@
 """Rival pump study tests"""
 
 from pegpump import corners, spice
-from pegpump.models import rival_pumps
+from pegpump.studies import rival_pumps
 
 
 def test_report_marks_failures():

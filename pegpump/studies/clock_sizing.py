@@ -11,7 +11,8 @@ from pathlib import Path
 from .. import catalogue, corners, spice
 from ..cells import ClockBuffer, Inverter
 from ..units import um
-from . import clock_figures, clock_floor, diode_table, dickson, inverter_table, ring_model
+from ..models import clock_figures, diode_table, dickson, inverter_table, ring_model
+from . import clock_floor
 
 # The project's root and the sizing bench, at the top of a pegpump checkout
 ROOT = Path(__file__).resolve().parents[2]

@@ -8,7 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import catalogue, corners, spice
-from . import diode_table, dickson_points, pump_bench
+from ..models import diode_table, pump_bench
+from . import dickson_points
 
 # The booster's clock shape: the swing as a share of VIN and each edge as a share of the period
 SWING = 0.95

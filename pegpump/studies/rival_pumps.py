@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import catalogue, corners, spice
 from ..cells import DicksonPump
-from . import diode_table, dickson, pump_bench
+from ..models import diode_table, dickson, pump_bench
 
 # Clocks, load and supply of the runs, in SI units: the clock the pump needs for 1.0 V into 2 MOhm, and
 # the published booster's clock

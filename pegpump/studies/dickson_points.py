@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import catalogue, corners, spice
-from . import diode_table, dickson, pump_bench
+from ..models import diode_table, dickson, pump_bench
 
 # Supply of every point, V
 VIN = 0.3

@@ -138,7 +138,7 @@ For diodes that conduct like a resistor forwards and ten million times less back
 
 ### Against ngspice
 
-`make dickson-points` runs `python -m pegpump.models.dickson_points`, which sets the model beside ngspice runs of the `dickson_pump` cell's netlist. Each run uses `benches/pump_ideal_clocks.sp`, a bench-only deck with ideal trapezoid clocks and 1 nF at the output, preset from the model's operating point. It runs five output time constants, at least 1,500 cycles, and must move less than 0.2 mV between its last two windows of 20 cycles. The points are these.
+`make dickson-points` runs `python -m pegpump.studies.dickson_points`, which sets the model beside ngspice runs of the `dickson_pump` cell's netlist. Each run uses `benches/pump_ideal_clocks.sp`, a bench-only deck with ideal trapezoid clocks and 1 nF at the output, preset from the model's operating point. It runs five output time constants, at least 1,500 cycles, and must move less than 0.2 mV between its last two windows of 20 cycles. The points are these.
 
 - The nine locked corners at 500 kHz and 1.7 MHz into 2 MOhm.
 - tt at 500 kHz into 100 kOhm, 500 kOhm and an open output, and at 250 kHz into 2 MOhm.
@@ -199,7 +199,7 @@ The model does not settle for the rival pump of `nfet_03v3_nvt` diodes at eight 
 
 The clock floor is the lowest clock at the stage capacitors at which the signed-off pump gives VOUT of at least 1.0 V into 2 MOhm and reaches 1.0 V within 2 ms of a VIN step, with 1 nF at the output. The clocks have the shape that the booster's buffers will give, a swing of 95% of VIN and edges of 15% of the period, and VIN is 0.30 V. The clock chain is sized against this floor at each corner.
 
-`make clock-floor` runs `python -m pegpump.models.clock_floor` at the fifteen project corners on a grid of twenty clocks a decade from 100 kHz to 10 MHz. The Dickson model first bisects the grid for the lowest clock that it passes. It estimates start-up from the pump's Thevenin source through its VOUT into 2 MOhm and into 1 MOhm, charging the output from 0 V. ngspice then decides. `benches/pump_startup.sp` starts the pump from rest, steps VIN at 1 us and starts the clocks at 2 us, and ends when VOUT passes 1.0 V or at 2 ms. The search moves one grid step at a time from the model's floor, at most three steps each way, until a clock that passes lies next to one that fails. A steady run at the floor, preset from the model, then gives VOUT into 2 MOhm. Where the model finds no floor up to 10 MHz, the steady run is at 10 MHz and gives the best VOUT.
+`make clock-floor` runs `python -m pegpump.studies.clock_floor` at the fifteen project corners on a grid of twenty clocks a decade from 100 kHz to 10 MHz. The Dickson model first bisects the grid for the lowest clock that it passes. It estimates start-up from the pump's Thevenin source through its VOUT into 2 MOhm and into 1 MOhm, charging the output from 0 V. ngspice then decides. `benches/pump_startup.sp` starts the pump from rest, steps VIN at 1 us and starts the clocks at 2 us, and ends when VOUT passes 1.0 V or at 2 ms. The search moves one grid step at a time from the model's floor, at most three steps each way, until a clock that passes lies next to one that fails. A steady run at the floor, preset from the model, then gives VOUT into 2 MOhm. Where the model finds no floor up to 10 MHz, the steady run is at 10 MHz and gives the best VOUT.
 
 The figures below are from one run of `make clock-floor`, which took 17 minutes on seven workers.
 

@@ -8,7 +8,7 @@ Both pumps are `dickson_pump` cells with eight stages of the 10 pF `mim_array`. 
 
 ## How the figures were made
 
-`make study` runs `python -m pegpump.models.rival_pumps`. Each pump runs in `benches/pump_ideal_clocks.sp` at the nine locked corners, with ideal 0.3 V clocks at 500 kHz and at 1.7 MHz, VIN at 0.30 V, 2 MOhm and 1 nF at VOUT. The 500 kHz clock is what the pump needs for 1.0 V into 2 MOhm, and 1.7 MHz is the published booster's clock. Each run starts from the Dickson model's operating point, or at VIN where the model does not settle, and lasts 3000 cycles at 500 kHz and 6000 at 1.7 MHz. VOUT is the mean of the last 20 cycles, and a run whose last two windows of 20 cycles differ by more than 0.2 mV fails. The stage capacitance is the MIM model's at the corner's passives. The figures below are from one run of `make study`, which took 20 minutes on eight cores.
+`make study` runs `python -m pegpump.studies.rival_pumps`. Each pump runs in `benches/pump_ideal_clocks.sp` at the nine locked corners, with ideal 0.3 V clocks at 500 kHz and at 1.7 MHz, VIN at 0.30 V, 2 MOhm and 1 nF at VOUT. The 500 kHz clock is what the pump needs for 1.0 V into 2 MOhm, and 1.7 MHz is the published booster's clock. Each run starts from the Dickson model's operating point, or at VIN where the model does not settle, and lasts 3000 cycles at 500 kHz and 6000 at 1.7 MHz. VOUT is the mean of the last 20 cycles, and a run whose last two windows of 20 cycles differ by more than 0.2 mV fails. The stage capacitance is the MIM model's at the corner's passives. The figures below are from one run of `make study`, which took 20 minutes on eight cores.
 
 ## Results
 
