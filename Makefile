@@ -5,7 +5,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 
-.PHONY: all views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor clock-chain ring-model
+.PHONY: all views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor clock-chain ring-model routes
 
 all: signoff
 
@@ -72,3 +72,7 @@ clock-chain: views
 # set the clock frequency model beside the ring's bench at every project corner, outside CI
 ring-model: $(INSTALLED)
 	$(PYTHON) -m pegpump.models.ring_model --table views/characterisation/inverter.csv --out build/study/ring_model
+
+# run the hand checks of the clock drive's routes A and B, outside CI
+routes: $(INSTALLED)
+	$(PYTHON) -m pegpump.studies.routes --out build/study/routes
