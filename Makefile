@@ -5,7 +5,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 
-.PHONY: all views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor clock-chain ring-model routes
+.PHONY: all views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor clock-chain ring-model routes clock-drive
 
 all: signoff
 
@@ -76,3 +76,7 @@ ring-model: $(INSTALLED)
 # run the hand checks of the clock drive's routes A and B, outside CI
 routes: $(INSTALLED)
 	$(PYTHON) -m pegpump.studies.routes --out build/study/routes
+
+# run the boosted clock attempts of route C on the schematic at five locked corners, outside CI
+clock-drive: views
+	$(PYTHON) -m pegpump.studies.clock_drive --out build/study/clock_drive

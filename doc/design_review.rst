@@ -2,13 +2,15 @@ Design review table
 ===================
 
 This table tracks the findings 0 to 10 of the design review of the booster
-plan and the cases of its second and third reviews. For each finding you can see how the design fails without the fix,
-how serious the failure is, what the plan changed, and which test or run
-must show that the fix works. The design and its numbers are set out in the
-booster architecture. Every number in the findings table is the plan's,
-taken from the design review of the booster plan or the booster
-architecture. The figures that runs of this project have made are in the
-hand models guide and the rival-pump study, each with the run that made it.
+plan, the cases of its second and third reviews and the findings 21 to 27
+of its fourth review. For each finding you can see how the design fails
+without the fix, how serious the failure is, what the plan changed, and
+which test or run must show that the fix works. The design and its numbers
+are set out in the booster architecture. Every number in the findings table
+is the plan's, taken from the design review of the booster plan or the
+booster architecture. The figures that runs of this project have made are
+in the hand models guide and the rival-pump study, each with the run that
+made it.
 
 What exists now
 ---------------
@@ -376,3 +378,103 @@ case whose test is not built yet says so.
        correction in place. Runs that signoff makes don't get the
        correction yet, as the primitives guide (section Body-bias resistor)
        explains.
+
+Findings from the fourth review of the plan
+-------------------------------------------
+
+The fourth review read the plan's routes for a second clock drive against
+the specification, with no simulation, and added a finding from the
+ring-loop bench and one from a timed run (design review of the booster
+plan, section Fourth review). Each row names the test or run that covers
+the finding, and says so where it covers the finding only in part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 26 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Test or run
+   * - 21 A rail from a pump node can't feed the final stages
+     - In route C the final stages push the rail's current back up through
+       the pump's first stages, so a rail from a pump node sinks below VIN
+       at every node. In route B a rail from node 1 at 0.45 V costs VOUT
+       60 to 100 mV, against a margin of about 50 mV at tt.
+     - Route C's rail comes from a doubler whose flying capacitors are
+       driven from VIN, and route B takes a pump node only where the hand
+       model puts the loss inside the tt margin.
+     - The hand checks of routes A and B (``make routes``) give route B's
+       loss from each pump node and take the deepest node inside the tt
+       margin. ``tests/test_routes.py`` holds the loss to a hand
+       calculation and refuses a rail that would feed the final stage.
+       Route C's doubler is built in ``pegpump.studies.route_c``, and
+       ``make clock-drive`` runs it with the rest of the route (the boosted
+       clock guide).
+   * - 22 A small doubler starves at ss_cold
+     - Every coulomb of the rail passes the doubler's drivers, which run
+       from VIN. At ss_cold drivers of the present final stage's size give
+       0.51 uA against the 4 uA that the rail needs.
+     - The doubler is sized by hand at ss_cold first, its area and ff_hot
+       load are counted, and the rail run is repeated with it in place of
+       the ideal rail.
+     - The boosted clock guide (section Hand sizing) sizes each doubler by
+       hand at ss_cold from the switch bench
+       (``benches/route_c_switches.sp``). ``make clock-drive`` runs each
+       attempt with its doubler at ss_cold and ff_hot.
+   * - 23 A temperature lever widens route A's spread
+     - To hold ff_hot within 100 uA with a doubled final stage and ss_hot
+       at its floor, the clock at ff_hot may be at most 3.3 times that at
+       ss_hot. The chain gives 4.3, and a feed that drops further when hot
+       pushes the ratio toward 5.6, because forward bias lifts ss more than
+       ff at 80 C.
+     - Route A needs a lever on process, shown on the ring model at
+       ss_hot, ff_hot and ss before it is built.
+     - The hand checks of routes A and B (``make routes``) give route A's
+       ratio at 80 C and its ss clock on the ring model for each lever the
+       model can express. ``tests/test_routes.py`` holds the judgement of
+       each lever and the choice among them.
+   * - 24 The supply limit held only in steady state
+     - While the output charges at ff_hot, start-up adds 22 to 30 uA to a
+       steady 99 uA from VIN, and the fitted cell gives 101.9 uA at
+       0.30 V.
+     - The VIN current is held to 100 uA during start-up too, as the
+       largest mean over any 20 clock cycles up to the 1.0 V crossing, with
+       1% of margin for signoff's hot-corner resistor.
+     - This finding is only partly covered. Every start-up run prints
+       its VIN current as ``iin_peak_ua`` (``pegpump.models.startup_figures``),
+       and ``tests/test_startup_figures.py`` and
+       ``tests/test_clock_drive.py`` hold it with a window just past
+       100 uA, unequal windows in both orders, and missing and garbled
+       waveforms. The project row on the start-up VIN current is not
+       written yet. It comes once CI can afford the start-up runs, and
+       until then no row covers the finding.
+   * - 25 Attempts counted where they can't aim
+     - Routes A and B keep the final stage on VIN, which at ss_cold sources
+       far less than the pump needs, so the cold corners could stand unmet
+       after one aimed attempt, or none.
+     - An attempt counts at a corner only where its hand analysis aims
+       there, and tt_cold and ss_cold get three attempts of their own.
+     - The boosted clock guide gives the three attempts at tt_cold and
+       ss_cold in a table.
+   * - 26 The boosted clock still starts from a slow ring at ss_cold
+     - A rail raises only the stage capacitors' swing. At ss_cold the chain
+       from VIN gives at most about 50 kHz, and on so slow a clock VOUT
+       can't reach 1.0 V into 2 MOhm however large the swing.
+     - Route C moves the ring and the latch onto the rail once it is up,
+       and its start-up runs from VIN at the slow clock until the rail has
+       risen.
+     - The start-up runs of ``make clock-drive`` at ss_cold give the clock
+       and the rail before and after the rail has risen (boosted clock
+       guide, section Start-up at ss_cold).
+   * - 27 A start-up run costs an hour or two of CPU
+     - The first chain with the pump on the schematic takes about 3 s of
+       CPU for each simulated microsecond at tt, so a 2 ms start-up takes
+       one and a half to two hours. CI on two cores has about 70
+       core-minutes for every bench at every corner.
+     - The CPU time of a start-up run is a design figure with a target of
+       about 5 core-minutes.
+     - Every start-up run prints its CPU time as ``cpu_s`` and
+       ``cpu_per_us`` (``pegpump.models.startup_figures``), and the boosted
+       clock guide gives each attempt's CPU time and transistor count. The
+       target is not met yet. See the boosted clock guide for the figures.

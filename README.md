@@ -104,9 +104,11 @@ CI installs from Debian's packages any of these tools that Debian packages and t
 | `make clock-floor` | finds the lowest clock that meets VOUT and start-up at every project corner, outside CI, and writes `build/study/clock_floor/clock_floor.md` |
 | `make clock-chain` | runs the clock chain with the pump on the schematic at every project corner with `signoff sim`, outside CI, and writes `build/study/clock_chain/clock_chain.md` |
 | `make ring-model` | sets the ring model beside ngspice runs of the ring and the non-overlap generator at every project corner, outside CI, and writes `build/study/ring_model/ring_model.md` |
+| `make routes` | runs the hand checks of the clock drive's routes A and B, outside CI, and writes `build/study/routes/routes.md` |
+| `make clock-drive` | runs the three boosted clock attempts of route C on the schematic at five locked corners with `signoff sim`, outside CI, and writes `build/study/clock_drive/clock_drive.md` |
 
 The generated views are committed under `views/`, and sign-off fails when they differ from the ones just built. After a change to a generator, copy `build/spice/*.spice` to `views/spice/`, `build/lef/*.lef` to `views/lef/`, `build/models/*.spice` to `views/models/` and `build/characterisation/*.csv` to `views/characterisation/`.
 
 ## Documents
 
-`doc/design_review.rst` tracks each finding of the design review of the booster plan and the test or run that covers it. `doc/models.md` describes the hand models and their agreement with ngspice, and `doc/rival_pumps.md` reports the rival-pump study.
+`doc/design_review.rst` tracks each finding of the design review of the booster plan and the test or run that covers it. `doc/models.md` describes the hand models and their agreement with ngspice, `doc/rival_pumps.md` reports the rival-pump study, and `doc/clock_drive.md` reports the boosted clock attempts.
