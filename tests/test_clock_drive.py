@@ -241,3 +241,15 @@ def test_settled_needs_a_clock_just_past_a_tenth_of_vin(high, clocked):
     else:
         with pytest.raises(ValueError, match="swings less"):
             clock_drive.settled(time, columns, 0.3)
+
+
+@pytest.mark.parametrize("name", ["tt_stop_200u_vdd_0.22", "tt_vdd_0.22_stop_200u"])
+def test_search_reads_vin_from_the_folder_name(tmp_path, name):
+    folder = tmp_path / "spec" / "bench" / name
+    folder.mkdir(parents=True)
+    time = np.linspace(0, 20 * PERIOD, 4001)
+    rows = np.column_stack([time, 0.5 + 0 * time, time, square(time, 0.22), time, -1e-6 + 0 * time])
+    np.savetxt(folder / "booster_start.txt", rows)
+    found = clock_drive.search_outcomes(tmp_path, "bench")
+    print(f"test: {name} gives {found}")
+    assert found == {0.22: True}

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -320,10 +321,10 @@ def search_outcomes(folder, bench):
     """{VIN: whether clock 1 swings} of the runs of the oscillator search at tt."""
     found = {}
     for name, path in run_folders(folder, bench).items():
-        setting = [part for part in name.split("_") if part.replace(".", "", 1).isdigit()]
-        if not name.startswith("tt_vdd") or not setting:
+        setting = re.search(r"(?:^|_)vdd_([0-9.]+)(?:_|$)", name)
+        if not name.startswith("tt_") or not setting:
             continue
-        vin = float(setting[0])
+        vin = float(setting.group(1))
         try:
             time, columns = read_columns(path / "booster_start.txt", startup_figures.COLUMNS)
             found[vin] = oscillates(time, columns["clock1"], vin)
@@ -489,13 +490,13 @@ def report(out, printed, switches):
         lines += [f"No second calculation: {error}"]
 
     # give the oscillator search and the transistor counts
-    lines += ["", "## Oscillator start at tt", "", "| Attempt | VIN that started, V | VIN that did not, V | Lowest VIN, V |", "|---|---|---|---|"]
+    lines += ["", "## Oscillator start at tt", "", "| Attempt | VIN that started, V | VIN that did not, V | No figures, V | Lowest VIN, V |", "|---|---|---|---|---|"]
     for attempt in attempts():
         bench = f"{attempt.name}_start"
         found = search_outcomes(out / "search", bench) | search_outcomes(out / "search_fine" / bench, bench)
-        started = ", ".join(f"{vin:.2f}" for vin in sorted(found) if found[vin])
-        stopped = ", ".join(f"{vin:.2f}" for vin in sorted(found) if not found[vin])
-        lines.append(f"| {attempt.name} | {started or '-'} | {stopped or '-'} | {cell(lowest_start(found), 1, 2) if found else '-'} |")
+        started, stopped, missing = ([f"{vin:.2f}" for vin in sorted(found) if found[vin] is outcome] for outcome in (True, False, None))
+        lowest = cell(lowest_start(found), 1, 2) if found else "-"
+        lines.append(f"| {attempt.name} | {', '.join(started) or '-'} | {', '.join(stopped) or '-'} | {', '.join(missing) or '-'} | {lowest} |")
     lines += ["", "## Transistors", "", "| Attempt | nfet_01v8_lvt | pfet_01v8_lvt | nfet_05v0_nvt | All |", "|---|---|---|---|---|"]
     for attempt in attempts():
         count = transistors(route_c.netlist(attempt), attempt.name)
