@@ -24,6 +24,23 @@ def finger_junctions(fingers, finger, width, source_drain):
     return part(drain), part(source)
 
 
+def subcircuits(cells):
+    """The .subckt blocks of `cells` and of every cell below them, children first, each once."""
+    blocks, seen = [], set()
+
+    # walk each hierarchy, children first
+    def visit(cell):
+        for child in cell.children():
+            visit(child)
+        if cell.name not in seen:
+            seen.add(cell.name)
+            blocks.append(cell.subckt())
+
+    for cell in cells:
+        visit(cell)
+    return blocks
+
+
 class Cell:
     """Common writers of every pegpump cell.
 
@@ -65,18 +82,7 @@ class Cell:
 
     def spice(self):
         """The .subckt of this cell after those of every cell below it, each once."""
-        blocks, seen = [], set()
-
-        # walk the hierarchy, children first
-        def visit(cell):
-            for child in cell.children():
-                visit(child)
-            if cell.name not in seen:
-                seen.add(cell.name)
-                blocks.append(cell.subckt())
-
-        visit(self)
-        return "\n".join(blocks)
+        return "\n".join(subcircuits([self]))
 
     def layout(self, library):
         """The klayout.db cell of this object in `library`, drawn once."""

@@ -424,8 +424,8 @@ def report(out, printed, switches):
 
     # tabulate each attempt's start-up run at each corner
     lines += ["", "## Start-up from rest, 2 ms", ""]
-    lines += ["| Attempt | Corner | 1.0 V ms | Start-up VIN uA | VOUT V | VOUT slope mV/ms | Steady VIN uA | Clock kHz | Clock high V | Rail V | CPU s |"]
-    lines += ["|" + "---|" * 11]
+    lines += ["| Attempt | Corner | 1.0 V ms | Start-up VIN uA | VOUT V | VOUT slope mV/ms | Steady VIN uA | Within 100 uA | Clock kHz | Clock high V | Rail V | CPU s |"]
+    lines += ["|" + "---|" * 12]
     rises = {}
     for attempt in attempts():
         bench = f"{attempt.name}_start"
@@ -435,19 +435,21 @@ def report(out, printed, switches):
             folder = folders.get(corner)
             end, rises[(attempt.name, corner)] = start_outcome(folder, 0.3) if folder else ("no run folder", None)
             if not isinstance(figures, dict):
-                lines.append(f"| {attempt.name} | {corner} | no figures: {str(figures)[:80]} |" + " |" * 9)
+                lines.append(f"| {attempt.name} | {corner} | no figures: {str(figures)[:80]} |" + " |" * 10)
                 continue
             crossing = figures.get("t_1v_ms")
             start = figures.get("iin_peak_ua")
             if isinstance(end, Settled):
+                worst = max(end.supply, start * 1e-6 if start else 0.0)
+                within = "yes" if within_supply(float(worst), corner.endswith("_hot")) else "no"
                 lines.append(
                     f"| {attempt.name} | {corner} | {cell(crossing, 1, 3) if crossing else 'none'} | {cell(start, 1, 1)} | {end.vout:.3f} "
-                    f"| {end.slope * 1e3 * 1e-3:.1f} | {end.supply * 1e6:.1f} | {end.frequency / 1e3:.0f} | {end.high:.3f} | {end.rail:.3f} "
+                    f"| {end.slope * 1e3 * 1e-3:.1f} | {end.supply * 1e6:.1f} | {within} | {end.frequency / 1e3:.0f} | {end.high:.3f} | {end.rail:.3f} "
                     f"| {figures.get('cpu_s', math.nan):.0f} |"
                 )
             else:
                 lines.append(
-                    f"| {attempt.name} | {corner} | {cell(crossing, 1, 3) if crossing else 'none'} | {cell(start, 1, 1)} | {end} | | | | | "
+                    f"| {attempt.name} | {corner} | {cell(crossing, 1, 3) if crossing else 'none'} | {cell(start, 1, 1)} | {end} | | | | | | "
                     f"| {figures.get('cpu_s', math.nan):.0f} |"
                 )
 

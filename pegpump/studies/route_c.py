@@ -7,6 +7,7 @@
 from dataclasses import dataclass, replace
 
 from .. import catalogue
+from ..cell import subcircuits
 from ..cells import BodyBias, ClockBuffer, DicksonPump, Inverter, MimArray, NativeDiode
 from ..units import um
 
@@ -166,17 +167,7 @@ def netlist(attempt):
     cells = parts + [NONOVERLAP, PRECHAIN, FINAL, design.driver, design.flying, design.reservoir, attempt.pump, attempt.start]
 
     # write each pegpump cell's subcircuits once, children first
-    blocks, seen = [], set()
-
-    def visit(cell):
-        for child in cell.children():
-            visit(child)
-        if cell.name not in seen:
-            seen.add(cell.name)
-            blocks.append(cell.subckt())
-
-    for cell in cells:
-        visit(cell)
+    blocks = subcircuits(cells)
     blocks += [ring_block, doubler(design)]
 
     # join the attempt's blocks
