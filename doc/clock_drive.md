@@ -125,14 +125,15 @@ Every attempt started at 0.19 V but not at 0.20 V or 0.21 V within 200 us. The s
 
 The kit's documents on this machine state no rated voltage for `nfet_05v0_nvt` or `cap_mim_m3_1`. The device tables of the kit's xschem and KLayout notes call `nfet_05v0_nvt` a 5 V native device and give no limit. Its model card holds a junction breakdown parameter, `bvs = 12.69`, which is no operating rating. The kit's CVC checker file lists `nfet_05v0_nvt` with no Vgs or Vds limit, and `cap_mim_m3_1` with none. So the guide gives the highest voltage across each device instead.
 
-`benches/route_c_unloaded.sp` steps VIN to 0.50 V from rest, with 10 pF and no load on VOUT, for 300 us. In 11 of the 13 runs that gave figures, both clocks stopped within the run, one high and one at VSS. In 9 of those the rail froze above twice VIN, at up to 13.2 V (attempt 3 at tt). No doubler from 0.50 V can give such a rail, so these runs show a fault of the attempts or of the simulation that this study did not find. Their figures are not fit for a rating check. Only the two runs at ss_cold kept their clocks.
+`benches/route_c_unloaded.sp` steps VIN to 0.50 V from rest, with 10 pF and no load on VOUT, for 300 us. In 11 of the 14 runs that gave figures, both clocks stopped within the run, one high and one at VSS. In 9 of those the rail froze above twice VIN, at up to 13.2 V (attempt 3 at tt). No doubler from 0.50 V can give such a rail, so these runs show a fault of the attempts or of the simulation that this study did not find. Their figures are not fit for a rating check. Only the three runs at ss_cold kept their clocks.
 
 | Attempt | Corner | VOUT, V | Rail, V | Pump's last node, V | Across a stage capacitor, V |
 |---|---|---|---|---|---|
 | 1 | ss_cold | 2.140 | 0.507 | 2.459 | 2.514 |
 | 2 | ss_cold | 2.380 | 0.560 | 2.759 | 2.816 |
+| 3 | ss_cold | 2.327 | 0.543 | 2.685 | 2.736 |
 
-In these two runs the highest voltage across a stage capacitor is 2.8 V, and the pump's last diode sees at most 2.8 V from its gate to the substrate. The runs with stopped clocks read up to 5.3 V across a stage capacitor. The rating check stays open until that fault is found.
+In these three runs the highest voltage across a stage capacitor is 2.8 V, and the pump's last diode sees at most 2.8 V from its gate to the substrate. The runs with stopped clocks read up to 5.3 V across a stage capacitor. The rating check stays open until that fault is found.
 
 ## Cost
 
@@ -187,7 +188,7 @@ The tables of the study also hold a second calculation of one run's start-up VIN
 ## Not run or not done
 
 - No attempt reached 1.0 V, so no start-up time is given, and the start-up VIN current's project row is not written. It waits for a start-up run that CI can afford.
-- The clocks stopped in 11 of the 13 unloaded runs at VIN 0.50 V that gave figures. One run (attempt 1 at tt_cold) wrote a time axis that the reader refused, and one (attempt 3 at ss_cold) had not finished when the tables were written. The cause of the stopped clocks was not found, and the rated-voltage check is open.
+- The clocks stopped in 11 of the 14 unloaded runs at VIN 0.50 V that gave figures, and one run (attempt 1 at tt_cold) wrote a time axis that the reader refused. The cause of the stopped clocks was not found, and the rated-voltage check is open.
 - Forms screened in runs of 60 us to 100 us before these three were dropped and are not kept in the project, so their figures are not reported. They were a supply selector of two cross-coupled pFETs, a pFET start switch held by an inverter or by the top plates' peak, plate drivers of native nFETs switched by the boosted clocks, and inverter plate drivers with their pFETs' n-wells on a feed to VSS. None of them lifted the rail above VIN at tt.
 - The reduced route B was not run on a bench.
 - Nothing of route C was laid out, extracted or run with the body-bias resistor's temperature coefficients, and no mismatch was run.
