@@ -13,7 +13,7 @@ Each attempt is one subcircuit of kit devices, written by `pegpump.studies.route
 | latch | RAIL | the first chain's non-overlap generator |
 | buffer stages 1 to 7 | RAIL | the first chain's stages, one instance a stage with fewer, wider fingers |
 | final stages | RAIL | 1,000 um of nFET and 256 um of pFET for each phase |
-| plate drivers | VIN | the first chain's eight-stage buffer for each phase, driven from that phase |
+| plate drivers | VIN | an eight-stage buffer of the same widths for each phase, driven from that phase |
 | flying capacitors | | MIM arrays of 1.2 pF units, between each driver and its top plate |
 | precharge | VIN to each top plate | cross-coupled `nfet_05v0_nvt`, each gated by the other top plate |
 | output switches | each top plate to RAIL | cross-coupled `pfet_01v8_lvt`, n-wells on RAIL |
@@ -63,7 +63,7 @@ The hand sizing shows that no attempt aims at ss_cold. The native precharge carr
 
 ## Figures at five corners
 
-Every figure below comes from `make clock-drive`, which runs `signoff sim build/study/clock_drive/study.toml` on the schematic with one ngspice thread a run. Each run starts from rest, VIN steps to 0.30 V at 1 us, and VOUT drives 2 MOhm and 1 nF for 2 ms. VOUT, its slope, the steady VIN current, the clock and the rail are means over the last 20 periods of clock 1. The start-up VIN current is the largest mean over 20 periods of clock 1, counted through VIN / 2, up to the 1.0 V crossing or to the run's end without one. A dash there means that clock 1 never swung through VIN / 2 for 21 periods.
+Every figure below comes from runs of `pegpump.studies.clock_drive`, which calls `signoff sim build/study/clock_drive/study.toml` on the schematic with one ngspice thread a run. `make clock-drive` makes all of them in one go. Each run starts from rest, VIN steps to 0.30 V at 1 us, and VOUT drives 2 MOhm and 1 nF for 2 ms. VOUT, its slope, the steady VIN current, the clock and the rail are means over the last 20 periods of clock 1. The start-up VIN current is the largest mean over 20 periods of clock 1, counted through VIN / 2, up to the 1.0 V crossing or to the run's end without one. A dash there means that clock 1 never swung through VIN / 2 for 21 periods.
 
 No run reached 1.0 V within 2 ms.
 
@@ -145,7 +145,7 @@ A start-up run of 2 ms took 1,094 s to 2,140 s of CPU on one core, 0.55 s to 1.0
 | 2 | 110 | 120 | 30 | 260 |
 | 3 | 110 | 120 | 39 | 269 |
 
-The first booster holds 642 transistors in its extraction. Fewer lines did not make the runs much cheaper, since their cost here comes from the slow start from rest, not from the count of devices.
+The first booster holds 642 transistors in its extraction. Fewer device lines did not make the runs cheaper. At tt attempt 1 took 0.86 s of CPU a simulated microsecond, and the first booster's schematic 0.60 s (clock chain guide, section Simulation cost of the booster). What sets the cost of these runs was not looked into.
 
 ## Routes A and B
 
@@ -181,7 +181,7 @@ The rail's flying and reservoir capacitors take 56 MIM units of 1.2 pF in attemp
 
 ## Running the study
 
-`make clock-drive` writes the attempts' netlists, decks and signoff configuration under `build/study/clock_drive`, runs the switch bench at ss_cold, the start-up deck at the five corners, the unloaded deck at VIN 0.50 V and the oscillator search at tt, and writes `build/study/clock_drive/clock_drive.md`. It takes about an hour on eight cores. `python -m pegpump.studies.clock_drive --report-only` writes the tables again from the runs already there. The study and its decks are outside CI, and no locked row reads them.
+`make clock-drive` writes the attempts' netlists, decks and signoff configuration under `build/study/clock_drive`, runs the switch bench at ss_cold, the start-up deck at the five corners, the unloaded deck at VIN 0.50 V and the oscillator search at tt, and writes `build/study/clock_drive/clock_drive.md`. It takes about an hour and a half on eight cores. `python -m pegpump.studies.clock_drive --report-only` writes the tables again from the runs already there. The study and its decks are outside CI, and no locked row reads them.
 
 The tables of the study also hold a second calculation of one run's start-up VIN current. For attempt 1 at tt, `pegpump.models.startup_figures` gives 21.511 uA and a plain loop over the same windows gives 21.513 uA.
 
