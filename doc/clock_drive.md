@@ -190,6 +190,7 @@ The tables of the study also hold a second calculation of one run's start-up VIN
 - No attempt reached 1.0 V, so no start-up time is given, and the start-up VIN current's project row is not written. It waits for a start-up run that CI can afford.
 - The clocks stopped in 11 of the 14 unloaded runs at VIN 0.50 V that gave figures, and one run (attempt 1 at tt_cold) wrote a time axis that the reader refused. The cause of the stopped clocks was not found, and the rated-voltage check is open.
 - Forms screened in runs of 60 us to 100 us before these three were dropped and are not kept in the project, so their figures are not reported. They were a supply selector of two cross-coupled pFETs, a pFET start switch held by an inverter or by the top plates' peak, plate drivers of native nFETs switched by the boosted clocks, and inverter plate drivers with their pFETs' n-wells on a feed to VSS. None of them lifted the rail above VIN at tt.
+- No steady run preset near the working point was made. The settled figures are the last 20 periods of each 2 ms start-up run, where VOUT was still moving, so they are not settled values.
 - The reduced route B was not run on a bench.
 - Nothing of route C was laid out, extracted or run with the body-bias resistor's temperature coefficients, and no mismatch was run.
 - The six skewed corners and the other four locked corners were not run.
