@@ -14,10 +14,15 @@ cout out 0 {ccp}
 .include load.spice
 
 * run to {stop} with Gear integration, which keeps its time step through the clock edges of a long
-* run where the trapezoidal rule can stall, then average the last two windows of {window} each
+* run where the trapezoidal rule can stall, then average the last two windows of {window} each. The
+* run goes one step past {stop} because ngspice finds no value at the last time point.
 .option method=gear
-.tran {step} {stop} uic
+.tran {step} {stop + step} uic
 .meas tran vout_v avg v(out) from={stop - window} to={stop}
 .meas tran earlier_v avg v(out) from={stop - 2 * window} to={stop - window}
 .meas tran iin_a avg i(vin) from={stop - window} to={stop}
+
+* take VOUT at both ends of the last window for the output capacitor's share of the charge balance
+.meas tran window_start_v find v(out) at={stop - window}
+.meas tran window_end_v find v(out) at={stop}
 .end
