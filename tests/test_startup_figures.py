@@ -43,13 +43,14 @@ def test_hand_figures():
     assert float(lines["t_1v_ms"]) == pytest.approx(0.8)
     assert float(lines["sim_us"]) == pytest.approx(1000)
     assert float(lines["cpu_per_us"]) == pytest.approx(3.4e-3)
+    assert float(lines["vout_end_v"]) == pytest.approx(1.25)
 
 
 def test_lines_name_every_figure():
     time, columns = run()
     names = [line.split(" = ")[0] for line in measure(time, columns, VIN, cpu=1.0).lines()]
     print(names)
-    assert names == ["t_1v_ms", "iin_peak_ua", "sim_us", "cpu_s", "cpu_per_us"]
+    assert names == ["t_1v_ms", "iin_peak_ua", "iin_windowed", "sim_us", "vout_end_v", "cpu_s", "cpu_per_us"]
 
 
 @pytest.mark.parametrize("top, crossed", [(0.999, False), (1.001, True)])
@@ -62,12 +63,25 @@ def test_crossing_just_past_the_level(top, crossed):
     assert ("t_1v_ms" in names) == crossed
 
 
-@pytest.mark.parametrize("periods, given", [(CYCLES - 0.1, False), (CYCLES + 0.1, True)])
-def test_supply_needs_whole_periods(periods, given):
+@pytest.mark.parametrize("periods, windowed", [(CYCLES - 0.1, False), (CYCLES + 0.1, True)])
+def test_windows_need_whole_periods(periods, windowed):
     time, columns = run(duration=periods * PERIOD, top=0.5, points=20001)
     figures = measure(time, columns, VIN, cpu=1.0)
-    print(f"{periods} periods: supply {figures.supply}")
-    assert (figures.supply is not None) == given
+    print(f"{periods} periods: supply {figures.supply}, windowed {figures.windowed}")
+    assert figures.windowed == windowed
+    assert figures.supply == pytest.approx(20e-6, rel=1e-6)
+
+
+def test_a_run_with_no_clock_takes_its_mean_current():
+    time, columns = run(duration=100 * PERIOD, top=0.5, points=20001)
+
+    # hold the clock low, and draw 10 uA over the first half and 30 uA over the second
+    columns["clock1"] = np.zeros_like(time)
+    columns["vin_current"] = -np.where(time < 50 * PERIOD, 10e-6, 30e-6)
+    figures = measure(time, columns, VIN, cpu=1.0)
+    print(f"no clock: {figures.supply * 1e6:.4f} uA over the run")
+    assert not figures.windowed
+    assert figures.supply == pytest.approx(20e-6, rel=1e-3)
 
 
 @pytest.mark.parametrize("early, late", [(60e-6, 20e-6), (20e-6, 60e-6)])
@@ -192,6 +206,6 @@ def test_main_fails_without_vin(tmp_path, monkeypatch):
 
 
 def test_figures_leave_out_what_the_run_did_not_give():
-    lines = Figures(crossing=None, supply=None, simulated=100e-6, cpu=300.0).lines()
+    lines = Figures(crossing=None, supply=2e-6, windowed=False, simulated=100e-6, final=0.5, cpu=300.0).lines()
     print(lines)
-    assert lines == ["sim_us = 100", "cpu_s = 300", "cpu_per_us = 3"]
+    assert lines == ["iin_peak_ua = 2", "iin_windowed = 0", "sim_us = 100", "vout_end_v = 0.5", "cpu_s = 300", "cpu_per_us = 3"]

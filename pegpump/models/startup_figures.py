@@ -38,13 +38,16 @@ class Figures:
 
     `crossing` is the time at which VOUT first passes LEVEL, or None where it never does. `supply` is
     the greatest mean VIN current over CYCLES clock periods from the first period to the crossing
-    (to the run's end without one), or None where the run holds fewer periods. `simulated` is the
-    transient's length and `cpu` the CPU time that ngspice spent on it.
+    (to the run's end without one), and where the run holds fewer periods, the mean VIN current over
+    the whole run to that time. `windowed` tells which. `simulated` is the
+    transient's length, `final` VOUT at its end and `cpu` the CPU time that ngspice spent on it.
     """
 
     crossing: float | None
-    supply: float | None
+    supply: float
+    windowed: bool
     simulated: float
+    final: float
     cpu: float
 
     def lines(self):
@@ -52,9 +55,10 @@ class Figures:
         values = {}
         if self.crossing is not None:
             values["t_1v_ms"] = 1e3 * self.crossing
-        if self.supply is not None:
-            values["iin_peak_ua"] = 1e6 * self.supply
+        values["iin_peak_ua"] = 1e6 * self.supply
+        values["iin_windowed"] = 1 if self.windowed else 0
         values["sim_us"] = 1e6 * self.simulated
+        values["vout_end_v"] = self.final
         values["cpu_s"] = self.cpu
         values["cpu_per_us"] = self.cpu / (1e6 * self.simulated)
         return [f"{name} = {value:.6g}" for name, value in values.items()]
@@ -125,7 +129,13 @@ def measure(time, columns, vin, cpu):
     crossing = first_crossing(time, columns["vout"])
     end = time[-1] if crossing is None else crossing
     supply = peak_supply(time, columns["clock1"], columns["vin_current"], vin, end)
-    return Figures(crossing=crossing, supply=supply, simulated=float(time[-1]), cpu=cpu)
+
+    # take the whole run's mean current where the clock gives too few periods
+    windowed = supply is not None
+    if not windowed:
+        inside = time <= end
+        supply = -float(np.trapezoid(columns["vin_current"][inside], time[inside]) / time[inside][-1])
+    return Figures(crossing=crossing, supply=supply, windowed=windowed, simulated=float(time[-1]), final=float(columns["vout"][-1]), cpu=cpu)
 
 
 def main(argv=None):
