@@ -1,11 +1,12 @@
 # pegpump views, sign-off and tests
 
 CONFIG = signoff/booster.toml
+SKEWED = signoff/skewed.toml
 VENV = .venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 
-.PHONY: all views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor clock-chain ring-model routes clock-drive
+.PHONY: all views merged fault-views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor clock-chain ring-model routes clock-drive netlist-check step-check pump-step-check settling-check parasitics startup-skewed
 
 all: signoff
 
@@ -20,6 +21,17 @@ $(INSTALLED): pyproject.toml
 views: $(INSTALLED)
 	$(PYTHON) -m pegpump --out build
 
+# extract the booster with Magic and merge its parallel fingers, the netlist that the benches simulate
+merged: views
+	rm -f build/merged/booster.spice
+	signoff extract $(CONFIG) booster -D merged=
+	$(PYTHON) -m pegpump.merge build/extracted/booster.spice build/merged/booster.spice
+
+# rebuild the views and the merged booster for a planted fault. A fault that breaks the booster's
+# match to its schematic leaves no merged netlist, so that no bench can run on the clean one.
+fault-views: views
+	$(MAKE) merged || echo "fault-views: the booster does not extract, so it has no merged netlist"
+
 # fit the photovoltaic cell and characterise the native diodes and the inverter at every corner
 models: views
 	$(PYTHON) -m pegpump.models.pv_cell --out build
@@ -30,9 +42,10 @@ models: views
 leakage: views
 	$(PYTHON) -m pegpump.studies.body_leakage --spice build/spice --out build/leakage
 
-# check the built views, then sign them off
-signoff: views models check-views check-rings
+# check the built views, then sign off the locked corners and the skewed ones
+signoff: views models merged check-views check-rings
 	signoff run $(CONFIG)
+	signoff run $(SKEWED)
 
 # run the unit tests
 unit: $(INSTALLED)
@@ -80,3 +93,27 @@ routes: $(INSTALLED)
 # run the boosted clock attempts of route C on the schematic at five locked corners, outside CI
 clock-drive: views
 	$(PYTHON) -m pegpump.studies.clock_drive --out build/study/clock_drive
+
+# set Magic's netlist beside the merged one over the first 100 us from rest at tt and ff_hot, outside CI
+netlist-check: merged
+	$(PYTHON) -m pegpump.studies.bench_checks netlists
+
+# run each bench at its step and at half of it at tt and ff_hot, outside CI
+step-check: merged
+	$(PYTHON) -m pegpump.studies.bench_checks steps
+
+# run the pump with ideal clocks at its floor at tt and ff_hot, at its step and half of it, outside CI
+pump-step-check: $(INSTALLED)
+	$(PYTHON) -m pegpump.studies.bench_checks pump --workers 2
+
+# run the steady bench from presets 50 mV either side of 1.0 V at tt, outside CI
+settling-check: merged
+	$(PYTHON) -m pegpump.studies.bench_checks settling
+
+# run one short steady run at tt with wire resistance beside the signed-off netlist, outside CI
+parasitics: merged
+	$(PYTHON) -m pegpump.studies.bench_checks parasitics
+
+# run the start-up bench at the six skewed corners, outside CI
+startup-skewed: merged
+	$(PYTHON) -m pegpump.studies.bench_checks skewed --workers 6

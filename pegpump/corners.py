@@ -4,10 +4,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-# The locked specification and the project's sign-off configuration, at the top of a pegpump checkout
+# The locked specification and the configuration of the project's own corners, at the top of a pegpump checkout
 SIGNOFF = Path(__file__).resolve().parents[1] / "signoff"
 LIMITS = SIGNOFF / "booster.limits.toml"
-CONFIG = SIGNOFF / "booster.toml"
+CONFIG = SIGNOFF / "skewed.toml"
 
 # MIM model corner of each passive corner
 MIM_CORNER = {"typ": "tt", "low": "low"}
@@ -60,15 +60,23 @@ def locked(path=LIMITS):
 
 
 def project(path=CONFIG, limits=LIMITS):
-    """The locked corners, then the project's own corners from its sign-off configuration."""
-    corners = locked(limits) + read(path)
+    """The locked corners, then the project's own corners from their sign-off configuration.
 
-    # refuse a name given twice
-    seen = set()
-    for corner in corners:
+    That configuration repeats the locked typical corner, which signoff needs in every configuration,
+    and a locked corner repeated unchanged is taken once.
+    """
+    fixed = locked(limits)
+    corners = list(fixed)
+    seen = {corner.name: corner for corner in corners}
+
+    # add the own corners, refusing a name given twice
+    for corner in read(path):
         if corner.name in seen:
+            if corner in fixed:
+                continue
             raise ValueError(f"corners: {corner.name} is named twice in {limits} and {path}")
-        seen.add(corner.name)
+        seen[corner.name] = corner
+        corners.append(corner)
     return corners
 
 

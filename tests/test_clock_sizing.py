@@ -1,5 +1,7 @@
 """Clock chain sizing study"""
 
+import tomllib
+
 import pytest
 
 from pegpump import corners
@@ -116,3 +118,12 @@ def test_ring_model_holds_the_sized_clock_and_not_half(corner):
     print(f"{corner}: clock {frequency / 1e3:.0f} kHz, model {model / 1e3:.0f} kHz, ratio {ratio:.3f}")
     assert ring_model.within(model, frequency)
     assert not ring_model.within(model, frequency / 2)
+
+
+def test_study_config_adds_the_skewed_corners(tmp_path):
+    path = clock_sizing.study_config(tmp_path)
+    config = tomllib.loads(path.read_text())
+    names = [corner["name"] for corner in config["corner"]]
+    print(f"{path.name} includes {config['include']} and adds {names}")
+    assert config["include"] == clock_sizing.CONFIG
+    assert names == [corner.name for corner in corners.project()[9:]]

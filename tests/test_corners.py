@@ -36,6 +36,15 @@ def test_duplicate_name(tmp_path, names):
         corners.project(path)
 
 
+def test_locked_typical_corner_repeated_unchanged(tmp_path):
+    path = tmp_path / "skewed.toml"
+    typical = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 0.30\ntemp = 27\n\n'
+    path.write_text(typical + ENTRY.format(name="sf"))
+    names = [corner.name for corner in corners.project(path)]
+    print(f"a configuration that repeats tt unchanged gives {names}")
+    assert names == [corner.name for corner in corners.locked()] + ["sf"]
+
+
 def test_missing_file(tmp_path):
     print("a missing configuration fails")
     with pytest.raises(ValueError, match="no specification"):

@@ -119,9 +119,25 @@ def from_printed(values):
     )
 
 
+def study_config(out):
+    """A configuration of the booster's with the skewed corners added, written under `out` for signoff sim.
+
+    The booster's own configuration holds the locked corners alone, and the skewed corners stand in one of
+    their own, which holds the booster cell alone.
+    """
+    lines = ["# Written by pegpump.studies.clock_sizing: the booster's configuration at every project corner",
+             'name = "clock_sizing"', f'include = "{CONFIG}"']
+    for corner in corners.project()[len(corners.locked()):]:
+        lines += ["", "[[corner]]", f'name = "{corner.name}"', f'process = "{corner.process}"', f"vdd = {corner.vdd}",
+                  f"temp = {corner.temperature:g}", f'res = "{corner.passives}"', f'cap = "{corner.passives}"']
+    path = Path(out) / "clock_sizing.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def signoff_runs(out, workers):
     """Run both benches with signoff sim on the schematic at every corner, keeping what it printed."""
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--schematic", "-j", str(workers), "--out", str(Path(out) / "signoff")]
+    command = ["signoff", "sim", str(study_config(out)), *BENCHES, "--schematic", "-j", str(workers), "--out", str(Path(out) / "signoff")]
     print("clock_sizing: " + " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (Path(out) / "signoff.log").write_text(done.stdout + "\n" + done.stderr + f"\nexit {done.returncode}\n")
