@@ -63,9 +63,9 @@ if probe_period_s = 0
   meas tran probe_period_s trig v(xbooster.clk1) val=$&middle_v rise=1 td=$&quarter_probe_s targ v(xbooster.clk1) val=$&middle_v rise=4 td=$&quarter_probe_s
 end
 
-* take the step and window from the period, or from a clock of 1 MHz where the probe saw none. They
+* take the step and window from the period, or from a clock of 200 kHz where the probe saw none. They
 * are kept as shell variables, since the run proper is a new plot that doesn't see these vectors.
-let period_s = 1u
+let period_s = 5u
 if probe_period_s > 0
   let period_s = probe_period_s / 3
 end

@@ -2,8 +2,8 @@ Design review table
 ===================
 
 This table tracks the findings 0 to 10 of the design review of the booster
-plan, the cases of its second and third reviews and the findings 21 to 27
-of its fourth review. For each finding you can see how the design fails
+plan, the cases of its second and third reviews, the findings 21 to 27
+of its fourth review and the findings 31, 33, 34 and 36 of its fifth. For each finding you can see how the design fails
 without the fix, how serious the failure is, what the plan changed, and
 which test or run must show that the fix works. The design and its numbers
 are set out in the booster architecture. Every number in the findings table
@@ -50,8 +50,12 @@ the clock buffer and the chain's own body-bias feed are each signed off in
 DRC, LVS, extraction and LEF. The ring's loop closes through the non-overlap
 generator's latch. The clock chain guide (section Sizing) gives the chain's
 schematic runs with the pump at the fifteen project corners, and the ring
-model predicts their clock from the inverter table. No bench of the booster
-exists, so no row below is closed by a result on the booster.
+model predicts their clock from the inverter table.
+
+The booster is laid out whole, and its steady and start-up benches run in
+CI on the project's own extraction of it, Magic's netlist with each group
+of parallel fingers merged. The clock chain guide, section Benches on the
+extracted booster, gives their figures at every corner.
 
 Parts of the work
 -----------------
@@ -478,3 +482,67 @@ the finding, and says so where it covers the finding only in part.
        ``cpu_per_us`` (``pegpump.models.startup_figures``), and the boosted
        clock guide gives each attempt's CPU time and transistor count. The
        target is not met yet. See the boosted clock guide for the figures.
+
+Findings from the fifth review of the plan
+------------------------------------------
+
+The fifth review read the third clock drive and the new budget for
+simulation against the specification, with no simulation, and added
+findings from the lead's runs (design review of the booster plan, section
+Fifth review). This table holds the four findings that the benches of the
+booster cover. The others belong to the third clock drive. The clock chain
+guide, section Benches on the extracted booster, gives the figures of every
+run named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 26 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Test or run
+   * - 31 Fifteen start-up runs at 5 core-minutes overrun the benches'
+       70 core-minutes
+     - With steady runs at fifteen corners, 40 mismatch samples and the
+       oscillator-start search on top, 75 core-minutes of start-up alone
+       can't fit, and the 5-minute projection was measured at a step at
+       which the ff_hot period still moves.
+     - The target is about 2 core-minutes a start-up run at a step that
+       passes the halving check, and the skewed corners' start-up runs
+       outside CI until it fits.
+     - CI runs ``startup`` at the nine locked corners and ``steady`` at all
+       fifteen, and ``make startup-skewed`` runs the skewed start-up
+       outside CI. The clock chain guide gives each start-up run's CPU
+       time and the CI time with its two-core figure. The target of about
+       2 core-minutes is not met at every corner.
+   * - 33 The merged netlist was held to Magic's at tt only
+     - At ff_hot the same comparison moved the clock by 3% and VOUT by
+       7.7 mV, which the first chain's second oscillation mode explains
+       but the plan's tolerances don't allow.
+     - The comparison is made at ff_hot too, with a miss listed while the
+       chain has two modes.
+     - ``make netlist-check`` runs the first 100 us of ``startup`` on
+       Magic's netlist and on the merged one at tt and ff_hot.
+       ``tests/test_merge.py`` holds a merged group's DC current to its
+       fingers' within 1e-4 at tt, ss_cold and ff_hot.
+   * - 34 A planted fault can miss the project's own extraction
+     - With the booster's ``extracted`` key set, a fault that changes a
+       cell would be simulated on the clean booster's merged netlist.
+     - Each such fault's build reruns the extraction and the merge.
+     - The three planted faults change cells of the booster, and each
+       builds with ``make fault-views``, which extracts and merges the
+       booster again or leaves no merged netlist where the faulted layout
+       no longer extracts. ``signoff run`` reports the three caught.
+   * - 36 The pump bench's step loses charge at the hot floors
+     - In a settled run with ideal clocks the mean VIN current must equal
+       VOUT over the load, but at a hundredth of the period it falls
+       19% to 27% short at the hot floors.
+     - A pump bench prints its charge balance, and every bench's step
+       passes a halving check.
+     - ``pegpump.models.pump_bench`` gives the balance of every settled
+       run with a load, and ``tests/test_pump_bench.py`` holds it to hand
+       calculations. ``make pump-step-check`` and ``make step-check`` halve
+       the step of the pump bench and of both booster benches at tt and
+       ff_hot. Both miss at ff_hot, as the clock chain guide sets out.
+

@@ -152,8 +152,9 @@ def test_an_unsettled_run_gives_no_vout():
     time, columns = waveforms(len(means))
     lines = dict(line.split(" = ") for line in steady_figures.measure(time, columns, VIN, read_log(log_text(means, 0)), 1.0).lines())
     print(lines)
-    assert "vout_2meg" not in lines and "pass_2meg" not in lines
+    assert "vout_2meg" not in lines and "pass_2meg" not in lines and "iin_ua" not in lines
     assert lines["settled"] == "0"
+    assert float(lines["iin_window_ua"]) == pytest.approx(10.0)
 
 
 def test_a_run_with_no_clock_gives_no_clock_figures():
@@ -173,11 +174,20 @@ def test_the_rule_must_stop_where_the_bench_stopped():
         steady_figures.measure(time, columns, VIN, read_log(log_text(means, 0)), 1.0)
 
 
-def test_no_current_fails():
+def test_no_current_in_a_settled_run_fails():
     means = [1.0] * (2 * SPACING + 2)
     time, columns = waveforms(len(means), current=-1e-6)
     with pytest.raises(ValueError, match="no current"):
         steady_figures.measure(time, columns, VIN, read_log(log_text(means, 1)), 1.0)
+
+
+def test_an_unsettled_run_may_drive_current_back_into_vin():
+    means = [1.0 - 1e-3 * count for count in range(40)]
+    time, columns = waveforms(len(means), current=-1e-6)
+    figures = steady_figures.measure(time, columns, VIN, read_log(log_text(means, 0)), 1.0)
+    print(figures.lines())
+    assert figures.supply is None
+    assert figures.window == pytest.approx(-1e-6)
 
 
 @pytest.mark.parametrize(

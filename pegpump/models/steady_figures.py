@@ -48,14 +48,15 @@ class Figures:
 
     `vout` is the settled, extrapolated VOUT, or None where the rule never settled. `clock` holds the
     clock figures over the last periods, or None where the clock does not run. `supply` is the VIN
-    current, extrapolated from the same windows as VOUT where the run settled and the last window's
-    mean where it did not, and `output` the mean VOUT over the last window.
+    current extrapolated from the same windows as VOUT, or None where the run never settled. `window`
+    and `output` are the mean VIN current and VOUT over the last window.
     """
 
     vout: float | None
     windows: int
     clock: clock_figures.Figures | None
-    supply: float
+    supply: float | None
+    window: float
     output: float
     vin: float
     load: float
@@ -84,7 +85,9 @@ class Figures:
             values["dead_pct"] = 100 * self.clock.dead
             values["edge_pct"] = 100 * self.clock.edge
             values["pwell_v"] = self.clock.pwell
-        values["iin_ua"] = 1e6 * self.supply
+        if self.supply is not None:
+            values["iin_ua"] = 1e6 * self.supply
+        values["iin_window_ua"] = 1e6 * self.window
         values["vout_window_v"] = self.output
         if self.efficiency is not None:
             values["eff_2meg_pct"] = 100 * self.efficiency
@@ -202,17 +205,18 @@ def measure(time, columns, vin, log, cpu):
     except ValueError:
         clock = None
 
-    # extrapolate VIN's current over the windows that settled VOUT, or take the last window's
+    # extrapolate VIN's current over the windows that settled VOUT. An unsettled run has no steady
+    # current, since its output capacitor may still be driving current back into VIN.
     currents = [-window_mean(time, columns["vin_current"], first, last) for first, last in windows]
-    supply = currents[-1]
+    supply = None
     if settling.vout is not None:
         count = settling.windows
         supply = extrapolate(currents[count - 1 - 2 * log.spacing], currents[count - 1 - log.spacing], currents[count - 1])
         supply = currents[count - 1] if supply is None else supply
-    if supply <= 0:
-        raise ValueError(f"VIN delivers {supply:g} A, no current, in the last windows")
+        if supply <= 0:
+            raise ValueError(f"VIN delivers {supply:g} A, no current, in a settled run")
     output = window_mean(time, columns["vout"], start, end)
-    return Figures(settling.vout, settling.windows, clock, supply, output, vin, log.load, cpu)
+    return Figures(settling.vout, settling.windows, clock, supply, currents[-1], output, vin, log.load, cpu)
 
 
 def main(argv=None):

@@ -68,6 +68,21 @@ print(pump.solve(2e6).vout, pump.open_circuit())
 
 The fitted cell's subcircuit is a bench element. Never place it in a signed-off block.
 
+## Benches
+
+Two benches measure the extracted booster at VIN 0.30 V into 2 MOhm and 1 nF. Each is a plain ngspice deck that signoff runs at every corner of a configuration, and a post script under `pegpump.models` reads its waveforms and prints its figures. Each deck first runs 40 us at a 10 ns step to find the clock period, and then takes a step limit of a hundredth of that period.
+
+| Bench | Deck | Starts from | Ends | Prints |
+|---|---|---|---|---|
+| `steady` | `benches/steady.sp` | VOUT and the pump nodes preset on a line from VIN to 1.0 V | when the extrapolated VOUT settles, or after 40 windows of 20 clock periods | `vout_2meg`, `pass_2meg`, `f_clk_hz`, `swing_pct`, `droop_mv`, `dead_pct`, `edge_pct`, `iin_ua`, `eff_2meg_pct`, `cpu_s` |
+| `startup` | `benches/startup.sp` | rest, with VIN stepped to 0.30 V at 1 us and no kick | 20 clock periods after VOUT passes 1.0 V, or at 2 ms | `t_1v_ms`, `iin_peak_ua`, `vout_end_v`, `cpu_s` |
+
+The steady bench extrapolates VOUT from the means of three windows, each of 20 clock periods and ten windows apart, and it ends once that extrapolation moves less than 1 mV from one window to the next. The figure `iin_peak_ua` is the largest mean VIN current over any 20 clock periods up to the 1.0 V crossing. The clock chain guide, section Benches on the extracted booster, gives their figures at every corner and the checks of their step, settling rule and netlist.
+
+The benches simulate the project's own extraction of the booster. `make merged` runs `signoff extract` for Magic's netlist with capacitance alone, and `python -m pegpump.merge` writes it again with each group of parallel fingers as one transistor. A group shares device, size, gate, body and its two channel nets in either order, and the merged line keeps one finger's w and l with `m` and `mult` equal to the fingers. Every capacitor, resistor and other line stays as it is. The booster's `extracted` key in `signoff/benches.toml` names the result.
+
+The locked corners are signed off in `signoff/booster.toml`. The kit's sf and fs corners at -20, 27 and 80 C are the project's own, and `signoff/skewed.toml` holds them with the steady rows `vout_2meg_skewed` and `iin_steady_skewed` under the same limits. They need a configuration of their own, because signoff judges every row at each corner of its configuration, and the start-up row at the skewed corners runs outside CI (`make startup-skewed`).
+
 ## Building and signing off
 
 You need these system tools on your PATH. The two commands below do the rest of the set-up.
@@ -84,7 +99,7 @@ The SKY130 kit must lie under `$PDK_ROOT` with `$PDK` set to `sky130A`. `signoff
 
 | Command | Does |
 |---|---|
-| `make` | builds every cell's views and the models' views into `build/` and runs `signoff run signoff/booster.toml` |
+| `make` | builds every cell's views and the models' views into `build/`, extracts and merges the booster, and runs `signoff run signoff/booster.toml` and `signoff run signoff/skewed.toml` |
 | `make test` | runs the unit tests, then does all that `make` does |
 
 Both commands first create the virtual environment `.venv` when it is missing or older than `pyproject.toml`, and install the package into it with its test extra. That first run fetches the Python dependencies from PyPI. Every target runs the package from `.venv`, so you don't need to activate it.
@@ -94,6 +109,8 @@ CI installs from Debian's packages any of these tools that Debian packages and t
 | Target | Does |
 |---|---|
 | `make views` | builds the cells' SPICE, GDS and LEF views (`python -m pegpump --out build`) |
+| `make merged` | extracts the booster with `signoff extract` and writes `build/merged/booster.spice` with its parallel fingers merged |
+| `make fault-views` | the views and the merged booster for a planted fault, leaving no merged netlist where the booster no longer extracts |
 | `make models` | fits the photovoltaic cell and runs the native diode bench and the inverter bench at every project corner, into `build/models/` and `build/characterisation/` |
 | `make leakage` | runs the isolated inverter's p-well leakage at ff and 80 C, sizes its feed resistor and writes `build/leakage/body_leakage.md` |
 | `make check-views` | reads every cell's GDS, LEF and SPICE views back and compares their ports, pin layers and size |
@@ -106,6 +123,11 @@ CI installs from Debian's packages any of these tools that Debian packages and t
 | `make ring-model` | sets the ring model beside ngspice runs of the ring and the non-overlap generator at every project corner, outside CI, and writes `build/study/ring_model/ring_model.md` |
 | `make routes` | runs the hand checks of the clock drive's routes A and B, outside CI, and writes `build/study/routes/routes.md` |
 | `make clock-drive` | runs the three boosted clock attempts of route C on the schematic at five locked corners with `signoff sim`, outside CI, and writes `build/study/clock_drive/clock_drive.md` |
+| `make netlist-check` | sets Magic's netlist beside the merged one over the first 100 us of `startup` at tt and ff_hot, outside CI, and writes `build/study/bench_checks/netlists/netlists.md` |
+| `make step-check` | runs each bench at its step and at half of it at tt and ff_hot, outside CI, and writes `build/study/bench_checks/steps/steps.md` |
+| `make settling-check` | runs `steady` at tt from presets 50 mV either side of 1.0 V, outside CI, and writes `build/study/bench_checks/settling/settling.md` |
+| `make parasitics` | runs a short `steady` at tt on the netlist with wire resistance beside the signed-off one, outside CI, and writes `build/study/bench_checks/parasitics/parasitics.md` |
+| `make startup-skewed` | runs `startup` at the six skewed corners, outside CI, and writes `build/study/bench_checks/skewed/skewed.md` |
 
 The generated views are committed under `views/`, and sign-off fails when they differ from the ones just built. After a change to a generator, copy `build/spice/*.spice` to `views/spice/`, `build/lef/*.lef` to `views/lef/`, `build/models/*.spice` to `views/models/` and `build/characterisation/*.csv` to `views/characterisation/`.
 
