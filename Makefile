@@ -106,7 +106,7 @@ step-check: merged
 pump-step-check: $(INSTALLED)
 	$(PYTHON) -m pegpump.studies.bench_checks pump --workers 2
 
-# run the steady bench from presets 50 mV either side of 1.0 V at tt, outside CI
+# run the steady bench from presets 50 mV either side of 1.0 V at tt, with means 10 and 1 windows apart, outside CI
 settling-check: merged
 	$(PYTHON) -m pegpump.studies.bench_checks settling
 

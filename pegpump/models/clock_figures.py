@@ -223,18 +223,27 @@ def misses(figures, floor):
     return found
 
 
-def main(argv=None):
-    """Print the figures of the run in $SIGNOFF_DIR at VIN $SIGNOFF_VDD, as signoff's post script."""
+def post(name, figures_of):
+    """Print, as signoff's post script `name`, what `figures_of(folder, vin)` gives for the run in $SIGNOFF_DIR at VIN $SIGNOFF_VDD."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vin = float(os.environ["SIGNOFF_VDD"])
-        time, columns = read(folder / "clock_chain.txt")
-        figures = measure(time, columns, vin)
+        figures = figures_of(folder, float(os.environ["SIGNOFF_VDD"]))
     except (KeyError, ValueError) as error:
-        print(f"clock_figures: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     print("\n".join(figures.lines()))
     return 0
+
+
+def figures_of(folder, vin):
+    """The clock figures of the sizing bench's run in `folder`."""
+    time, columns = read(Path(folder) / "clock_chain.txt")
+    return measure(time, columns, vin)
+
+
+def main(argv=None):
+    """Print the figures of the run in $SIGNOFF_DIR, as signoff's post script."""
+    return post("clock_figures", figures_of)
 
 
 if __name__ == "__main__":

@@ -138,22 +138,24 @@ def measure(time, columns, vin, cpu):
     return Figures(crossing=crossing, supply=supply, windowed=windowed, simulated=float(time[-1]), final=float(columns["vout"][-1]), cpu=cpu)
 
 
+def log_text(folder):
+    """The text of the run's log in `folder`, which must exist."""
+    log = Path(folder) / LOG
+    if not log.is_file():
+        raise ValueError(f"{log}: no such file")
+    return log.read_text(errors="replace")
+
+
+def figures_of(folder, vin):
+    """The start-up figures of the run in `folder` at VIN `vin`."""
+    cpu = cpu_seconds(log_text(folder), os.sysconf("SC_CLK_TCK"))
+    time, columns = read(Path(folder) / WAVEFORMS)
+    return measure(time, columns, vin, cpu)
+
+
 def main(argv=None):
-    """Print the figures of the run in $SIGNOFF_DIR at VIN $SIGNOFF_VDD, as signoff's post script."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vin = float(os.environ["SIGNOFF_VDD"])
-        log = folder / LOG
-        if not log.is_file():
-            raise ValueError(f"{log}: no such file")
-        cpu = cpu_seconds(log.read_text(errors="replace"), os.sysconf("SC_CLK_TCK"))
-        time, columns = read(folder / WAVEFORMS)
-        figures = measure(time, columns, vin, cpu)
-    except (KeyError, ValueError) as error:
-        print(f"startup_figures: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(figures.lines()))
-    return 0
+    """Print the figures of the run in $SIGNOFF_DIR, as signoff's post script."""
+    return clock_figures.post("startup_figures", figures_of)
 
 
 if __name__ == "__main__":

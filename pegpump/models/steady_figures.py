@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import clock_figures
-from .startup_figures import cpu_seconds
+from .startup_figures import cpu_seconds, log_text
 
 # Level that VOUT must reach (specification row vout_2meg)
 LEVEL = 1.0
@@ -219,23 +219,17 @@ def measure(time, columns, vin, log, cpu):
     return Figures(settling.vout, settling.windows, clock, supply, currents[-1], output, vin, log.load, cpu)
 
 
+def figures_of(folder, vin):
+    """The steady figures of the run in `folder` at VIN `vin`."""
+    text = log_text(folder)
+    cpu = cpu_seconds(text, os.sysconf("SC_CLK_TCK"))
+    time, columns = clock_figures.read(Path(folder) / WAVEFORMS)
+    return measure(time, columns, vin, read_log(text), cpu)
+
+
 def main(argv=None):
-    """Print the figures of the run in $SIGNOFF_DIR at VIN $SIGNOFF_VDD, as signoff's post script."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vin = float(os.environ["SIGNOFF_VDD"])
-        log = folder / LOG
-        if not log.is_file():
-            raise ValueError(f"{log}: no such file")
-        text = log.read_text(errors="replace")
-        cpu = cpu_seconds(text, os.sysconf("SC_CLK_TCK"))
-        time, columns = clock_figures.read(folder / WAVEFORMS)
-        figures = measure(time, columns, vin, read_log(text), cpu)
-    except (KeyError, ValueError) as error:
-        print(f"steady_figures: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(figures.lines()))
-    return 0
+    """Print the figures of the run in $SIGNOFF_DIR, as signoff's post script."""
+    return clock_figures.post("steady_figures", figures_of)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import catalogue, corners, spice
-from ..models import clock_figures, diode_table, pump_bench, startup_figures
+from ..models import clock_figures, diode_table, pump_bench, startup_figures, steady_figures
 from . import clock_floor
 
 # The project's root, where signoff runs
@@ -138,19 +138,24 @@ def steps(out, workers):
 
 
 def settling(out, workers):
-    """The steady bench from presets 50 mV below and above 1.0 V at tt (finding 4)."""
-    runs = {f"preset_{preset}": [BOOSTER, "steady", "--corner", "tt", "--at", "vdd=0.3", "--at", f"preset={preset}"] for preset in ("0.95", "1.05")}
+    """The steady bench from presets 50 mV below and above 1.0 V at tt, with its spacing and with neighbouring windows (finding 4)."""
+    presets, spacings = ("0.95", "1.05"), (steady_figures.SPACING, 1)
+    runs = {f"preset_{preset}_spacing_{spacing}": [BOOSTER, "steady", "--corner", "tt", "--at", "vdd=0.3", "--at", f"preset={preset}",
+                                                    "--at", f"spacing={spacing}"] for preset in presets for spacing in spacings}
     folders = simulate_all(runs, out, workers)
-    lines = ["| Preset, V | VOUT, V | Windows | CPU, s |", "|---|---|---|---|"]
-    found = []
-    for preset in ("0.95", "1.05"):
-        figures = printed(folders[f"preset_{preset}"], "steady")
-        if "vout_2meg" not in figures:
-            raise ValueError(f"the run preset at {preset} V did not settle")
-        found.append(figures["vout_2meg"])
-        lines.append(f"| {preset} | {figures['vout_2meg']:.4f} | {figures['windows']:.0f} | {figures['cpu_s']:.1f} |")
-    spread = abs(found[1] - found[0])
-    verdicts = [f"The two presets agree within {1e3 * spread:.2f} mV, and the rule {verdict(spread < VOUT_MOVE)} the 2 mV of the plan."]
+    lines = ["| Windows between the means | Preset, V | VOUT, V | Windows run | CPU, s |", "|---|---|---|---|---|"]
+    verdicts = []
+    for spacing in spacings:
+        found = []
+        for preset in presets:
+            figures = printed(folders[f"preset_{preset}_spacing_{spacing}"], "steady")
+            if "vout_2meg" not in figures:
+                raise ValueError(f"the run preset at {preset} V with a spacing of {spacing} did not settle")
+            found.append(figures["vout_2meg"])
+            lines.append(f"| {spacing} | {preset} | {figures['vout_2meg']:.4f} | {figures['windows']:.0f} | {figures['cpu_s']:.1f} |")
+        spread = abs(found[1] - found[0])
+        verdicts.append(f"With means {spacing} windows apart the two presets agree within {1e3 * spread:.2f} mV, and the rule "
+                        f"{verdict(spread < VOUT_MOVE)} the 2 mV of the plan.")
     return "Settling rule from presets 50 mV either side", lines, verdicts
 
 

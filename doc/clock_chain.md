@@ -258,33 +258,58 @@ Each cell is listed in `signoff/booster.toml` and checked by `signoff run signof
 
 Inside the drive, the buffer of CLK2 lies at the bottom, the buffer of CLK1 above it, and the ring, the non-overlap generator and `chain_bias` on top. Signals leave each row on met3 along their own tracks, and the two phases run down met4 columns in the channel on the left. Each row's VDD straps climb on met2 to a VIN bar above the row. The clocks cross to the pump's buses on met3 and drop onto them on met2.
 
-The booster measures 85,676 um2 in sign-off, against the specification's 150,000 um2. It passes drc, lvs, pex and lef, and it is extracted with wire resistance (`parasitics = "rc"`).
+The booster measures 85,676 um2 in sign-off, against the specification's 150,000 um2. It passes drc, lvs, pex and lef.
 
-## Simulation cost of the booster
 
-The extracted booster holds 642 transistors (266 `nfet_01v8_lvt`, 304 `pfet_01v8_lvt` and 72 `nfet_05v0_nvt`), 64 MIM units and 6 resistor segments. With resistance it also holds 34,256 resistors and 720 capacitors.
+## Benches on the extracted booster
 
-The start-up deck `benches/booster_start.sp` is registered as the bench `booster_start`, which no locked row reads. Every run below took the first 100 us from rest with `--at stop=100u`, with Gear integration and a step limit of 10 ns, on one core each.
+Two benches measure the booster after extraction, `steady` and `startup`, each at VIN 0.30 V into 2 MOhm and 1 nF. The README's section Benches describes their decks and the figures they print. This section gives what they measure with the first clock chain, and the checks of their netlist, step and settling rule. Each figure names the run that made it. The runs of the `make` targets below were made once on an eight-core machine while other runs shared it, so their CPU times are upper bounds.
 
-| Netlist | tt, CPU s per simulated us | ff_hot, CPU s per simulated us |
-|---|---|---|
-| schematic | 0.60 | 1.13 |
-| extracted, capacitance only | 0.67 | 1.56 |
-| extracted, with resistance | about 31 | not finished |
+### The merged netlist
 
-The extracted runs with resistance did not finish 100 us within signoff's 30 minutes at either corner. The figure at tt comes from an own run of the same deck cut to 3 us, which took 94 s. The schematic figures come from the deck's CPU lines and the others from ngspice's transient time.
+signoff simulates whatever netlist the booster's `extracted` key names, and it first checks that this netlist matches the schematic and holds at least half of Magic's wiring capacitance. Magic's own netlist keeps every finger as a transistor of its own, 642 in the booster, and a transient's cost follows that count. `make merged` writes the same netlist with each group of parallel fingers as one transistor, 73 in all, and keeps the 186 wiring capacitors of 9.973 pF as they are.
 
-At these rates a 2 ms start-up costs about 20 CPU minutes at tt and 52 at ff_hot on the extracted netlist without resistance, and about 17 CPU hours at tt with resistance. A start-up run and a 60 us steady run at each of the nine locked corners therefore need at least 3 to 8 core-hours on the capacitance-only netlist, and far more with resistance, against the plan's 70 core-minutes on two cores. CI can't hold the start-up rows until the run's cost falls by a factor of 5 to 10 without resistance, or far more with it.
+A merged transistor keeps one finger's w and l and takes `m` equal to its fingers, with the fingers' summed junction areas and perimeters shared out among them. You might expect one device of the summed w with `nf` equal to the fingers to do as well, since ngspice bins on w over nf. It does at tt, but not at the other corners, because the kit writes each corner's shift of vth0 in the instance's own w. The kit's `mult` carries the number of fingers, so that a merged group's mismatch is that of its whole area. `tests/test_merge.py` biases the booster's widest groups at VGS = VDS = 0.30 V and gives these currents against the fingers' own.
 
-## The extracted booster at tt
+| Group | Corner | m copies of one finger | One device of summed w with nf |
+|---|---|---|---|
+| 64 fingers of 16 um, `nfet_01v8_lvt` | ss_cold | equal to 1e-6 | +1.27% |
+| the same | ff_hot | equal to 1e-6 | -0.85% |
+| 64 fingers of 4 um, `pfet_01v8_lvt` | ss_cold | equal to 1e-6 | +9.59% |
+| the same | ff_hot | equal to 1e-6 | -2.37% |
+| 8 fingers of 25 um, `nfet_05v0_nvt` | ss_cold | equal to 1e-6 | +0.20% |
+| the same | ff_hot | equal to 1e-6 | -0.07% |
 
-These figures come from the steady deck `booster_steady` at tt, 60 us from presets near the working point.
+Both forms agree with the fingers to 1e-5 at tt. The test holds the merged group within 1e-4 at tt, ss_cold and ff_hot, and it prints the summed form's currents without judging them.
 
-| Figure | Schematic | Extracted, capacitance only |
-|---|---|---|
-| clock | 1,432 kHz | 935 kHz |
-| swing at the stage capacitors | 87.8% | 90.7% |
-| VIN current | 12.8 uA | 11.4 uA |
-| VOUT into 2 MOhm, mean of the last periods | 1.005 V | 1.003 V |
+@@NETLISTS@@
 
-The extracted clock is 35% slower than the schematic's. The ring model gives about 1.39 MHz at tt, 1.49 times the extracted clock, so it misses its window of 1.3 there. VOUT here is the preset's value after 60 us, not a settled one. The oscillator starts from rest in the extracted booster at tt without resistance, with its first clock edge 1.94 us after the run starts. The steady and start-up runs with resistance were not finished.
+### Capacitance alone
+
+The booster is extracted with capacitance alone (`parasitics = "c"`). With resistance, Magic adds 34,256 resistors, and a run costs about 31 s of CPU a simulated microsecond at tt, so that one start-up would take about 17 hours. At a clock near 1 MHz and currents of microamperes, the wires' resistance sets no time constant that matters. `make parasitics` holds that claim with one short steady run at tt on Magic's netlist with resistance, beside the same run on the signed-off netlist. Both are preset at 1.0 V and stop after four windows, so that VOUT is the last window's mean and not a settled value.
+
+@@PARASITICS@@
+
+### Step limit
+
+Each bench finds the clock period in a short first run and then limits its step to a hundredth of that period. The start-up bench takes the period from the last quarter of its 40 us first run, because the first chain starts at ff_hot in a second mode at about twice its clock. Where the clock is too slow for that, it takes the period after the first quarter, and where there is no clock at all, a step of 10 ns. `make step-check` runs each bench at tt and ff_hot at a hundredth of the period and at half of that. The start-up runs stop at 100 us.
+
+@@STEPS@@
+
+At tt, halving the step moves neither bench past the plan's 1% of clock and 2 mV of VOUT. At ff_hot both benches miss. The first chain's clock there does not settle as the step shrinks, and it moves from one step to the next by up to 3%, which is the numerical sensitivity of its two oscillation modes (fifth plan review, finding 35). The steady bench's VOUT at ff_hot moves further, because the output's time constant there is about 180 windows, so that the extrapolation magnifies a small change of the windows' means. ff_hot misses its VOUT row by more than 100 mV at either step. This check is to be made again with the third clock drive, which must oscillate in one mode.
+
+The pump alone with ideal clocks, at its clock floor, shows the same at ff_hot. `make pump-step-check` runs it at tt and ff_hot at a hundredth of the period and at half of that, with the clock shape of the clock floor study. Each settled run prints its charge balance, the mean VIN current over VOUT over the load plus the output capacitor's drift.
+
+@@PUMP@@
+
+### Settling rule
+
+The steady bench starts from VOUT and the pump nodes preset on a line from VIN to 1.0 V. After each window of 20 clock periods it extrapolates VOUT by Aitken's rule from that window's mean and the means of the windows 10 and 20 before it, and it stops once the extrapolation moves less than 1 mV from one window to the next. The plan names three neighbouring windows. At tt the output's time constant is about 33 windows, so neighbouring means shrink by only 3% a window, and a microvolt of ripple moves their extrapolation by about a millivolt. Presets 50 mV either side of 1.0 V then stopped 3.1 mV apart. Windows ten apart shrink by about a quarter and bring the two within 2 mV. A run needs at least 22 windows, and one that has not settled after 40 prints no VOUT and no steady VIN current.
+
+@@SETTLING@@
+
+### Figures at every corner
+
+@@CORNERS@@
+
+@@COST@@
