@@ -19,7 +19,7 @@ LEVEL = 1.0
 TOLERANCE = 1e-3
 
 # Windows between the three means that are extrapolated. Three neighbouring windows of 20 periods
-# shrink by only 3% from one to the next at tt, where the output's time constant is about 33
+# shrink by only 3% from one to the next at tt, where the output's time constant is about 32
 # windows, so that a microvolt of ripple moves their extrapolation by a millivolt.
 SPACING = 10
 

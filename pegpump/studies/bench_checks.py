@@ -163,13 +163,17 @@ def parasitics(out, workers):
     """One short steady run at tt on the netlist with wire resistance beside the signed-off netlist."""
     common = ["steady", "--corner", "tt", "--at", "vdd=0.3", "--at", "windows=4"]
     runs = {"rc": [BOOSTER, *common, "-D", "parasitics=rc", "-D", "merged="], "c": [BOOSTER, *common]}
-    folders = simulate_all(runs, out, workers)
+    return parasitics_table(simulate_all(runs, out, workers))
+
+
+def parasitics_table(folders):
+    """The report of the two runs of `parasitics`, from their folders."""
     lines = ["| Netlist | Clock, kHz | Swing, % | VIN current, uA | VOUT, V | CPU, s |", "|---|---|---|---|---|---|"]
     for name, title in (("c", "signed off, capacitance, merged"), ("rc", "Magic's, resistance and capacitance")):
         figures = printed(folders[name], "steady")
-        lines.append(f"| {title} | {figures['f_clk_hz'] / 1e3:,.1f} | {figures['swing_pct']:.1f} | {figures['iin_ua']:.2f} | "
+        lines.append(f"| {title} | {figures['f_clk_hz'] / 1e3:,.1f} | {figures['swing_pct']:.2f} | {figures['iin_window_ua']:.2f} | "
                      f"{figures['vout_window_v']:.4f} | {figures['cpu_s']:,.0f} |")
-    verdicts = ["Both runs are preset at 1.0 V and stop after four windows, so VOUT is the last window's mean and not a settled value."]
+    verdicts = ["Both runs are preset at 1.0 V and stop after four windows, so VIN's current and VOUT are the last window's means and not settled values."]
     return "Wire resistance against the signed-off netlist at tt", lines, verdicts
 
 
@@ -181,7 +185,7 @@ def skewed(out, workers):
     for corner in SKEWED_CORNERS:
         figures = printed(folders[corner], "startup")
         crossing = f"{figures['t_1v_ms']:.3f}" if "t_1v_ms" in figures else "none in 2 ms"
-        current = f"{figures['iin_peak_ua']:.2f}" if "iin_peak_ua" in figures else "no clock"
+        current = figure(figures, "iin_peak_ua", digits=2) + ", no clock" * (figures.get("iin_windowed") == 0)
         lines.append(f"| {corner} | {crossing} | {figures['vout_end_v']:.3f} | {current} | {figures['cpu_s']:,.0f} |")
     return "Start-up at the skewed corners (startup_1v_skewed)", lines, []
 
@@ -251,6 +255,7 @@ def main(argv=None):
         return 1
 
     # write the report
+    out.mkdir(parents=True, exist_ok=True)
     report = out / f"{args.check}.md"
     report.write_text("\n".join([f"# {title}", "", *lines, "", *verdicts, ""]))
     print(report.read_text())

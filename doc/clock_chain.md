@@ -273,43 +273,129 @@ A merged transistor keeps one finger's w and l and takes `m` equal to its finger
 
 | Group | Corner | m copies of one finger | One device of summed w with nf |
 |---|---|---|---|
-| 64 fingers of 16 um, `nfet_01v8_lvt` | ss_cold | equal to 1e-6 | +1.27% |
-| the same | ff_hot | equal to 1e-6 | -0.85% |
-| 64 fingers of 4 um, `pfet_01v8_lvt` | ss_cold | equal to 1e-6 | +9.59% |
-| the same | ff_hot | equal to 1e-6 | -2.37% |
-| 8 fingers of 25 um, `nfet_05v0_nvt` | ss_cold | equal to 1e-6 | +0.20% |
-| the same | ff_hot | equal to 1e-6 | -0.07% |
+| 64 fingers of 16 um, `nfet_01v8_lvt` | ss_cold | within 1e-6 | +1.27% |
+| the same | ff_hot | within 1e-6 | -0.85% |
+| 64 fingers of 4 um, `pfet_01v8_lvt` | ss_cold | within 1e-6 | +9.59% |
+| the same | ff_hot | within 1e-6 | -2.37% |
+| 8 fingers of 25 um, `nfet_05v0_nvt` | ss_cold | within 1e-6 | +0.20% |
+| the same | ff_hot | within 1e-6 | -0.07% |
 
 Both forms agree with the fingers to 1e-5 at tt. The test holds the merged group within 1e-4 at tt, ss_cold and ff_hot, and it prints the summed form's currents without judging them.
 
-@@NETLISTS@@
+`make netlist-check` runs the first 100 us of `startup` from rest on Magic's netlist and on the merged one at tt and ff_hot, the second simulation of the merge (fifth plan review, finding 33). The clock is taken over the last 20 periods and VOUT is its mean over them.
+
+| Corner | Netlist | Clock, kHz | VOUT, mV | CPU, s per us |
+|---|---|---|---|---|
+| tt | magic | 936.59 | 162.433 | 0.736 |
+| tt | merged | 936.59 | 162.433 | 0.091 |
+| ff_hot | magic | 4,824.29 | 397.005 | 2.729 |
+| ff_hot | merged | 4,824.29 | 397.005 | 0.373 |
+
+The two netlists give the same clock and VOUT to every digit printed at both corners, well within the plan's 1% and 2 mV. The merged netlist runs 8.1 times faster at tt and 7.3 times at ff_hot.
 
 ### Capacitance alone
 
 The booster is extracted with capacitance alone (`parasitics = "c"`). With resistance, Magic adds 34,256 resistors, and a run costs about 31 s of CPU a simulated microsecond at tt, so that one start-up would take about 17 hours. At a clock near 1 MHz and currents of microamperes, the wires' resistance sets no time constant that matters. `make parasitics` holds that claim with one short steady run at tt on Magic's netlist with resistance, beside the same run on the signed-off netlist. Both are preset at 1.0 V and stop after four windows, so that VOUT is the last window's mean and not a settled value.
 
-@@PARASITICS@@
+These figures come from one run of `make parasitics`.
+
+| Netlist | Clock, kHz | Swing, % | VIN current, uA | VOUT, V | CPU, s |
+|---|---|---|---|---|---|
+| signed off, capacitance, merged | 934.1 | 90.65 | 11.44 | 1.0040 | 8 |
+| Magic's, resistance and capacitance | 932.9 | 90.61 | 11.40 | 1.0037 | 3,865 |
+
+With resistance the clock is 0.13% slower, and the swing, the VIN current and VOUT move by 0.04%, 0.4% and 0.3 mV. The run with resistance took 3,865 s of CPU for about 126 us of simulated time, about 31 s a microsecond.
 
 ### Step limit
 
-Each bench finds the clock period in a short first run and then limits its step to a hundredth of that period. The start-up bench takes the period from the last quarter of its 40 us first run, because the first chain starts at ff_hot in a second mode at about twice its clock. Where the clock is too slow for that, it takes the period after the first quarter, and where there is no clock at all, a step of 10 ns. `make step-check` runs each bench at tt and ff_hot at a hundredth of the period and at half of that. The start-up runs stop at 100 us.
+Each bench finds the clock period in a short first run and then limits its step to a hundredth of that period. It takes the period from the last quarter of its 40 us first run, because the first chain starts at ff_hot in a second mode at about twice its clock. Where the clock is too slow for that, it takes the period after the first quarter. Where there is no clock at all, the start-up bench takes a step of 10 ns and the steady bench the step of a notional 200 kHz clock. `make step-check` runs each bench at tt and ff_hot at a hundredth of the period and at half of that. The start-up runs stop at 100 us.
 
-@@STEPS@@
+These figures come from one run of `make step-check`. For `steady` the clock and VOUT are the bench's own figures. For `startup` the clock is taken over the last 20 periods before 100 us and VOUT is its mean over them.
 
-At tt, halving the step moves neither bench past the plan's 1% of clock and 2 mV of VOUT. At ff_hot both benches miss. The first chain's clock there does not settle as the step shrinks, and it moves from one step to the next by up to 3%, which is the numerical sensitivity of its two oscillation modes (fifth plan review, finding 35). The steady bench's VOUT at ff_hot moves further, because the output's time constant there is about 180 windows, so that the extrapolation magnifies a small change of the windows' means. ff_hot misses its VOUT row by more than 100 mV at either step. This check is to be made again with the third clock drive, which must oscillate in one mode.
+| Bench | Corner | Steps a period | Clock, kHz | VOUT, V | CPU, s |
+|---|---|---|---|---|---|
+| steady | tt | 100 | 934.03 | 1.0390 | 37.1 |
+| steady | tt | 200 | 935.15 | 1.0392 | 63.4 |
+| startup | tt | 100 | 936.59 | 0.1624 | 9.2 |
+| startup | tt | 200 | 937.69 | 0.1638 | 14.7 |
+| steady | ff_hot | 100 | 4,815.13 | 0.8617 | 39.9 |
+| steady | ff_hot | 200 | 4,842.60 | 0.8851 | 73.3 |
+| startup | ff_hot | 100 | 4,824.29 | 0.3970 | 35.3 |
+| startup | ff_hot | 200 | 4,872.73 | 0.4000 | 60.0 |
+
+At tt, halving the step moves neither bench past the plan's 1% of clock and 2 mV of VOUT. At ff_hot both benches miss. The start-up bench's clock moves by 1.0% and its VOUT by 3.0 mV, and the first chain's period there hangs on numerical detail, because it starts in a second oscillation mode (fifth plan review, finding 35). The steady bench's VOUT at ff_hot moves by 23 mV, because the output's time constant there is about 176 windows against 32 at tt, so that the extrapolation magnifies a small change of the windows' means. Both time constants come from the window means of the corner table's runs below. ff_hot misses its VOUT row by more than 100 mV at either step. This check is to be made again with the third clock drive, which must oscillate in one mode.
 
 The pump alone with ideal clocks, at its clock floor, shows the same at ff_hot. `make pump-step-check` runs it at tt and ff_hot at a hundredth of the period and at half of that, with the clock shape of the clock floor study. Each settled run prints its charge balance, the mean VIN current over VOUT over the load plus the output capacitor's drift.
 
-@@PUMP@@
+These figures come from one run of `make pump-step-check`.
+
+| Corner | Clock, kHz | Steps a period | VOUT, V | Balance |
+|---|---|---|---|---|
+| tt | 562 | 100 | 1.05530 | 0.99090 |
+| tt | 562 | 200 | 1.05443 | 0.99682 |
+| ff_hot | 2,240 | 100 | 1.12943 | 0.99484 |
+| ff_hot | 2,240 | 200 | 1.12682 | 0.99490 |
+
+At tt halving the step moves VOUT by 0.87 mV and passes. At ff_hot it moves VOUT by 2.62 mV and misses the plan's 2 mV, while the balance stays at 0.995, so that the step there costs accuracy rather than charge. The balance is within 1% of 1.0 at both corners and both steps, far from the 19% to 27% short that the plan found at the hot floors with its own deck. The pump bench of the clock floor study keeps a hundredth of the period, so its figures at ff_hot may read VOUT about 3 mV high. The start-up deck of the pump gives no balance, because its stage capacitors still store charge that VIN has given.
 
 ### Settling rule
 
-The steady bench starts from VOUT and the pump nodes preset on a line from VIN to 1.0 V. After each window of 20 clock periods it extrapolates VOUT by Aitken's rule from that window's mean and the means of the windows 10 and 20 before it, and it stops once the extrapolation moves less than 1 mV from one window to the next. The plan names three neighbouring windows. At tt the output's time constant is about 33 windows, so neighbouring means shrink by only 3% a window, and a microvolt of ripple moves their extrapolation by about a millivolt. Presets 50 mV either side of 1.0 V then stopped 3.1 mV apart. Windows ten apart shrink by about a quarter and bring the two within 2 mV. A run needs at least 22 windows, and one that has not settled after 40 prints no VOUT and no steady VIN current.
+The steady bench starts from VOUT and the pump nodes preset on a line from VIN to 1.0 V. After each window of 20 clock periods it extrapolates VOUT by Aitken's rule from that window's mean and the means of the windows 10 and 20 before it, and it stops once the extrapolation moves less than 1 mV from one window to the next. The plan names three neighbouring windows. At tt the output's time constant is about 32 windows, so neighbouring means shrink by only 3% a window, and a microvolt of ripple moves their extrapolation by about a millivolt. Windows ten apart shrink by about a quarter. A run needs at least 22 windows, and one that has not settled after 40 prints no VOUT and no steady VIN current. Where the short first run finds no clock, a window is 100 us, 20 periods of a notional 200 kHz.
 
-@@SETTLING@@
+`make settling-check` runs the bench at tt from presets 50 mV below and above 1.0 V, with means ten windows apart and with neighbouring means (`--at spacing=1`).
+
+| Windows between the means | Preset, V | VOUT, V | Windows run | CPU, s |
+|---|---|---|---|---|
+| 10 | 0.95 | 1.0404 | 23 | 37.7 |
+| 10 | 1.05 | 1.0388 | 23 | 35.1 |
+| 1 | 0.95 | 1.0416 | 7 | 13.4 |
+| 1 | 1.05 | 1.0393 | 10 | 16.9 |
+
+With means ten windows apart the two presets agree within 1.63 mV, inside the plan's 2 mV. Neighbouring means stop 2.38 mV apart and miss it, which is why the bench spaces them. The hot corners are not preset from below as the plan asks, because a deck can't tell the corners apart. They run from the same preset of 1.0 V, and ff_hot settles 140 mV under it.
 
 ### Figures at every corner
 
-@@CORNERS@@
+The table gives the figures of a run of `.ci/run` on a clean clone at commit 98b53fb, read by `python -m pegpump.studies.bench_checks corners`. VOUT is the steady bench's settled value, and the clock, its swing at the stage capacitors and the steady VIN current come from the same runs. The start-up VIN current is the largest mean over 20 clock periods up to the crossing, or the run's mean current where the clock gave fewer periods. CI runs the start-up bench at the nine locked corners only.
 
-@@COST@@
+| Corner | VOUT, V | Start-up, ms | Clock, kHz | Swing, % | Steady VIN, uA | Start-up VIN, uA | Start-up CPU, s |
+|---|---|---|---|---|---|---|---|
+| tt | 1.039 | none in 2 ms | 934 | 90.9 | 11.1 | 18.2 | 133 |
+| tt_cold | 0.454 | none in 2 ms | 200 | 85.5 | 3.0 | 3.7 | 29 |
+| tt_hot | 1.203 | 1.274 | 2,357 | 84.2 | 34.7 | 50.7 | 378 |
+| ss_cold | 0.066 | none in 2 ms | no clock |  | 0.5 | 0.4, no clock | 90 |
+| ss | 0.519 | none in 2 ms | 304 | 69.8 | 4.3 | 5.5 | 45 |
+| ss_hot | 0.876 | none in 2 ms | 1,053 | 85.2 | 16.0 | 24.0 | 145 |
+| ff_cold | 0.830 | none in 2 ms | 608 | 92.2 | 7.1 | 10.3 | 146 |
+| ff | 1.260 | 0.717 | 2,272 | 92.5 | 25.1 | 40.6 | 197 |
+| ff_hot | 0.862 | none in 2 ms | 4,815 | 58.8 | 79.7 | 103.0 | 576 |
+| sf_cold | 0.212 | not run | no clock |  | 0.2 | not run |  |
+| sf | 0.284 | not run | no clock |  | 1.4 | not run |  |
+| sf_hot | 0.304 | not run | no clock |  | 12.9 | not run |  |
+| fs_cold | 0.099 | not run | no clock |  | 1.7 | not run |  |
+| fs | not settled | not run | no clock |  | none | not run |  |
+| fs_hot | 0.258 | not run | no clock |  | 39.5 | not run |  |
+
+The booster meets VOUT at tt, tt_hot and ff, and start-up within 2 ms at tt_hot and ff only. At tt VOUT settles at 1.039 V, but a start-up from rest is still at 0.97 V after 2 ms. The VIN current stays within 100 uA in steady state at every corner, and at ff_hot start-up draws 103.0 uA, over the limit. The skewed corners give no clock, as in the sizing runs on the schematic, and their VOUT is what the diodes pass from VIN. At fs the steady bench has not settled after 40 windows. `signoff/pending` lists each miss with these figures. With 40 mismatch samples at tt, 37 reach 1.0 V, which meets the specification's yield of 0.9.
+
+`make startup-skewed` runs the start-up bench at the six skewed corners outside CI. These figures, `startup_1v_skewed`, come from one run of it. No corner crosses 1.0 V, since none has a clock, and the start-up VIN current is each run's mean.
+
+| Corner | Start-up, ms | VOUT at the end, V | Start-up VIN current, uA | CPU, s |
+|---|---|---|---|---|
+| sf_cold | none in 2 ms | 0.212 | 0.28, no clock | 98 |
+| sf | none in 2 ms | 0.283 | 1.53, no clock | 124 |
+| sf_hot | none in 2 ms | 0.305 | 12.02, no clock | 163 |
+| fs_cold | none in 2 ms | 0.082 | 1.73, no clock | 96 |
+| fs | none in 2 ms | 0.157 | 13.26, no clock | 94 |
+| fs_hot | none in 2 ms | 0.259 | 39.58, no clock | 96 |
+
+### Cost and CI time
+
+In the same run the benches took 64.3 core-minutes of ngspice, as the figure `cpu_s` of each run adds up.
+
+| Runs | Core-minutes |
+|---|---|
+| `steady` at the nine locked corners, with 40 mismatch samples at tt and the run at VIN 0.25 V | 29.1 |
+| `startup` at the nine locked corners | 29.0 |
+| `steady` at the six skewed corners | 6.2 |
+
+The whole of `.ci/run` took 26.6 minutes on this machine of eight cores, with 85.7 minutes of CPU in all. A machine of two cores would take about 43 minutes from that CPU time, within the 60 minutes that CI may take. The start-up at ff_hot, 576 s of CPU, is the longest single run. Its step is 2.1 ns, a hundredth of its period. A start-up run meets the target of about 2 core-minutes at tt_cold, ss_cold and ss only, and the skewed corners' start-up runs outside CI until it does everywhere. pytest runs its cases one after another, in 6.2 minutes, so CI needs no parallel pytest.

@@ -138,7 +138,7 @@ For diodes that conduct like a resistor forwards and ten million times less back
 
 ### Against ngspice
 
-`make dickson-points` runs `python -m pegpump.studies.dickson_points`, which sets the model beside ngspice runs of the `dickson_pump` cell's netlist. Each run uses `benches/pump_ideal_clocks.sp`, a bench-only deck with ideal trapezoid clocks and 1 nF at the output, preset from the model's operating point. It runs five output time constants, at least 1,500 cycles, and must move less than 0.2 mV between its last two windows of 20 cycles. The points are these.
+`make dickson-points` runs `python -m pegpump.studies.dickson_points`, which sets the model beside ngspice runs of the `dickson_pump` cell's netlist. Each run uses `benches/pump_ideal_clocks.sp`, a bench-only deck with ideal trapezoid clocks and 1 nF at the output, preset from the model's operating point. It runs five output time constants, at least 1,500 cycles, and must move less than 0.2 mV between its last two windows of 20 cycles. Each settled run with a load also gives its charge balance, the mean VIN current over the last window against VOUT over the load plus the output capacitor's drift, which is 1.0 when the step loses no charge. The clock chain guide, section Step limit, gives the balance and a halved step at the clock floors of tt and ff_hot. The points are these.
 
 - The nine locked corners at 500 kHz and 1.7 MHz into 2 MOhm.
 - tt at 500 kHz into 100 kOhm, 500 kOhm and an open output, and at 250 kHz into 2 MOhm.
