@@ -6,7 +6,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 
-.PHONY: all views merged fault-views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor clock-chain ring-model routes clock-drive netlist-check step-check pump-step-check settling-check parasitics startup-skewed
+.PHONY: all views merged fault-views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor clock-chain ring-model routes clock-drive native-clock clock-floor-targets netlist-check step-check pump-step-check settling-check parasitics startup-skewed
 
 all: signoff
 
@@ -93,6 +93,14 @@ routes: $(INSTALLED)
 # run the boosted clock attempts of route C on the schematic at five locked corners, outside CI
 clock-drive: views
 	$(PYTHON) -m pegpump.studies.clock_drive --out build/study/clock_drive
+
+# find the lowest clock at every project corner at the third clock drive's target shape, outside CI
+clock-floor-targets: $(INSTALLED)
+	$(PYTHON) -m pegpump.studies.clock_floor --targets --tables views/characterisation --out build/study/clock_floor_targets
+
+# study the third clock drive on native devices on the schematic at every project corner, outside CI
+native-clock: $(INSTALLED)
+	$(PYTHON) -m pegpump.studies.native_clock --out build/study/native_clock
 
 # set Magic's netlist beside the merged one over the first 100 us from rest at tt and ff_hot, outside CI
 netlist-check: merged

@@ -88,6 +88,9 @@ passes.
      - the oscillator, the non-overlap generator and the clock buffers,
        sized at every corner, and the hand model of the ring's frequency,
        which are built
+   * - third clock drive
+     - the native ring, restoring stage and buffers studied on the
+       schematic, which are built, and their layout, which is not
    * - the booster
      - the booster layout and the timed start-up
    * - benches
@@ -546,3 +549,65 @@ run named here.
        the step of the pump bench and of both booster benches at tt and
        ff_hot. Both miss at ff_hot, as the clock chain guide sets out.
 
+Findings of the fifth review for the third clock drive
+------------------------------------------------------
+
+This table holds the five findings of the fifth review that the study of
+the third clock drive covers. The native clock guide gives the figures of
+every run named here. The drive's layout, and with it the runs in CI that
+the findings ask for, belong to the layout issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 26 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Test or run
+   * - 28 tt_cold has no floor of its own in the third design
+     - With ideal clocks of full swing at 1 MHz the pump stands at 0.985 V
+       after 2 ms, and a native ring sized to ff_hot gives about 1.45 MHz
+       at tt_cold, where VOUT never crosses 1.0 V within 2 ms.
+     - Each corner's floor is measured at the design's own swing and edges
+       with the start-up row included.
+     - ``make clock-floor-targets`` gives every corner's floor at the
+       target shape, 1.26 MHz at tt_cold at 99% swing. ``make
+       native-clock`` measures every corner's floor at the chosen drive's
+       own shape and runs its start-up at tt_cold.
+       ``tests/test_native_clock.py`` covers the shapes' round trip and
+       their limits. The start-up at tt_cold in CI waits for the layout.
+   * - 29 signoff simulates a timing resistor at its 27 C value
+     - A resistor that sets half of the ring's period reads about 9% slow
+       at ff_hot and 7% fast at tt_cold under signoff.
+     - The ring's loads are native devices, so no resistor sets the
+       period.
+     - ``tests/test_native_clock.py`` holds every drive's netlist to
+       ``nfet_05v0_nvt``, ``nfet_03v3_nvt`` and ``cap_mim_m3_1`` alone, so
+       that there is no clock to correct.
+   * - 30 fs_cold is weaker than ss_cold for native devices
+     - An attempt sized at ss_cold alone would not count at fs_cold.
+     - fs_cold stands beside ss_cold in the exemption from the swing and
+       edge targets, in the hand sizing and in the attempts.
+     - ``pegpump.studies.native_clock`` excepts both, sizes the output
+       stage by hand at fs_cold, tt_cold and ss, and runs every attempt at
+       both.
+   * - 32 A gain above 2 at the trip point does not make a three-stage ring
+       start
+     - The native-load inverter has 2.11 at ff_hot, yet its three-stage
+       ring does not start there.
+     - The hand check is the loaded loop gain above 1 with margin where
+       its phase reaches -180 degrees, at ff_hot and fs, confirmed by a
+       run from rest.
+     - ``make native-clock`` sets each ring form's loaded loop gain beside
+       its run from rest at every corner, and ``tests/test_native_clock.py``
+       holds form 1's AC loop gain to its hand model at tt.
+   * - 35 The first chain oscillates in two modes at ff_hot
+     - It starts at about twice its clock and falls into its normal mode
+       after 8 us to 72 us.
+     - A signed-off clock oscillates in one mode, shown by its period over
+       the first cycles against its settled period.
+     - ``make native-clock`` gives the clock over the first 20 periods of
+       every start-up run against the settled clock, and every ring form's
+       from rest. ``tests/test_native_clock.py`` holds the measure to a
+       clock that starts at twice its rate.

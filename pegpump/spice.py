@@ -73,12 +73,13 @@ def figures(text):
     return found
 
 
-def run(deck, folder, corner, parameters=None, files=(), expect=()):
+def run(deck, folder, corner, parameters=None, files=(), expect=(), may_fail=()):
     """Run a deck at a corner in its own folder, with its files copied beside it.
 
     The deck includes setup.spice for its models and parameters. `files` maps a name in the run folder to
     the file copied there, or lists files kept under their own names. Every name in `expect` must be printed
-    as a number, and an error line, a failed measure or a non-zero exit fails the run.
+    as a number, and an error line, a failed measure or a non-zero exit fails the run. A failed measure of
+    a name in `may_fail` is let through, as signoff's may_fail lets a bench's probe miss.
     """
     deck, folder = Path(deck), Path(folder)
     if not deck.is_file():
@@ -106,7 +107,7 @@ def run(deck, folder, corner, parameters=None, files=(), expect=()):
     (folder / "ngspice.log").write_text(log)
 
     # refuse a failed run
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line) and not any(name.lower() in line.lower().split() for name in may_fail)]
     if done.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit code {done.returncode}"
         raise SimulationError(f"{deck.name} at {corner.name} failed in {folder}: {reason}")

@@ -22,8 +22,8 @@ LEAST_CYCLES = 1500
 class Point:
     """One condition of the pump with ideal clocks: a corner, a clock, a load and the clocks' shape.
 
-    `swing` is the clocks' swing as a share of VIN and `edge` each edge as a share of the period. A load
-    of math.inf leaves the output open.
+    `swing` is the clocks' swing as a share of VIN, `edge` each edge as a share of the period and `dead`
+    the dead time between the phases as a share of the period. A load of math.inf leaves the output open.
     """
 
     corner: str
@@ -31,11 +31,13 @@ class Point:
     load: float
     swing: float = 1.0
     edge: float = dickson.DEFAULT_SHARE
+    dead: float = dickson.DEFAULT_SHARE
 
     def name(self):
         """The point's run folder name."""
         load = "open" if math.isinf(self.load) else f"{self.load / 1e3:g}k"
         shape = "" if (self.swing, self.edge) == (1.0, dickson.DEFAULT_SHARE) else f"_swing{self.swing:g}_edge{self.edge:g}"
+        shape += "" if self.dead == dickson.DEFAULT_SHARE else f"_dead{self.dead:g}"
         return f"{self.corner}_{self.frequency / 1e3:g}kHz_{load}{shape}"
 
     def model(self, table, stages=None, frequency=None):
@@ -50,6 +52,7 @@ class Point:
             vin=VIN,
             diode=table[self.corner],
             edge_time=self.edge / frequency,
+            dead_time=self.dead / frequency,
             output_capacitance=OUTPUT_CAPACITANCE,
         )
 
@@ -75,6 +78,7 @@ class Point:
             vin=VIN,
             swing=self.swing * VIN,
             edge_time=self.edge / self.frequency,
+            dead_time=self.dead / self.frequency,
             output_capacitance=OUTPUT_CAPACITANCE,
         )
 
@@ -158,6 +162,8 @@ def describe(point):
         shape.append(f"swing {100 * point.swing:g}%")
     if point.edge != dickson.DEFAULT_SHARE:
         shape.append(f"edges {100 * point.edge:g}%")
+    if point.dead != dickson.DEFAULT_SHARE:
+        shape.append(f"dead time {100 * point.dead:g}%")
     clock = f"{point.frequency / 1e6:g} MHz" if point.frequency >= 1e6 else f"{point.frequency / 1e3:g} kHz"
     return point.corner, clock, load, ", ".join(shape) or "ideal"
 

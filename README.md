@@ -123,6 +123,8 @@ CI installs from Debian's packages any of these tools that Debian packages and t
 | `make ring-model` | sets the ring model beside ngspice runs of the ring and the non-overlap generator at every project corner, outside CI, and writes `build/study/ring_model/ring_model.md` |
 | `make routes` | runs the hand checks of the clock drive's routes A and B, outside CI, and writes `build/study/routes/routes.md` |
 | `make clock-drive` | runs the three boosted clock attempts of route C on the schematic at five locked corners with `signoff sim`, outside CI, and writes `build/study/clock_drive/clock_drive.md` |
+| `make clock-floor-targets` | finds the lowest clock at every project corner at the third clock drive's target shape, outside CI, and writes `build/study/clock_floor_targets/clock_floor.md` |
+| `make native-clock` | studies the third clock drive on native devices with the pump on the schematic at every project corner, outside CI, and writes `build/study/native_clock/native_clock.md` |
 | `make netlist-check` | sets Magic's netlist beside the merged one over the first 100 us of `startup` at tt and ff_hot, outside CI, and writes `build/study/bench_checks/netlists/netlists.md` |
 | `make step-check` | runs each bench at its step and at half of it at tt and ff_hot, outside CI, and writes `build/study/bench_checks/steps/steps.md` |
 | `make settling-check` | runs `steady` at tt from presets 50 mV either side of 1.0 V, outside CI, and writes `build/study/bench_checks/settling/settling.md` |
@@ -133,4 +135,4 @@ The generated views are committed under `views/`, and sign-off fails when they d
 
 ## Documents
 
-`doc/design_review.rst` tracks each finding of the design review of the booster plan and the test or run that covers it. `doc/models.md` describes the hand models and their agreement with ngspice, `doc/rival_pumps.md` reports the rival-pump study, and `doc/clock_drive.md` reports the boosted clock attempts.
+`doc/design_review.rst` tracks each finding of the design review of the booster plan and the test or run that covers it. `doc/models.md` describes the hand models and their agreement with ngspice, `doc/rival_pumps.md` reports the rival-pump study, `doc/clock_drive.md` reports the boosted clock attempts, and `doc/native_clock.md` reports the third clock drive on native devices.

@@ -199,6 +199,8 @@ The model does not settle for the rival pump of `nfet_03v3_nvt` diodes at eight 
 
 The clock floor is the lowest clock at the stage capacitors at which the signed-off pump gives VOUT of at least 1.0 V into 2 MOhm and reaches 1.0 V within 2 ms of a VIN step, with 1 nF at the output. The clocks have the shape that the booster's buffers will give, a swing of 95% of VIN and edges of 15% of the period, and VIN is 0.30 V. The clock chain is sized against this floor at each corner.
 
+The clock shape is an input of the study. By default it takes the first chain's shape above, each edge a straight ramp over 15% of the period. With `--targets` it takes the third clock drive's targets of the booster architecture, section Clock drive, which are a swing of 97% of VIN (99% at tt_cold), edges of 5% of the period and a dead time of 2%. With `--shapes FILE` it takes each corner's shape from a CSV of corner, swing_pct, edge_pct and dead_pct, which the native clock study writes from the drive's steady runs. An edge there is the 10% to 90% time, so the ideal clock ramps over the whole swing in that time over 0.8, and a shape whose ramps and dead time leave no flat top is refused. `make clock-floor-targets` runs the study at the target shape, and the native clock guide gives its floors.
+
 `make clock-floor` runs `python -m pegpump.studies.clock_floor` at the fifteen project corners on a grid of twenty clocks a decade from 100 kHz to 10 MHz. The Dickson model first bisects the grid for the lowest clock that it passes. It estimates start-up from the pump's Thevenin source through its VOUT into 2 MOhm and into 1 MOhm, charging the output from 0 V. ngspice then decides. `benches/pump_startup.sp` starts the pump from rest, steps VIN at 1 us and starts the clocks at 2 us, and ends when VOUT passes 1.0 V or at 2 ms. The search moves one grid step at a time from the model's floor, at most three steps each way, until a clock that passes lies next to one that fails. A steady run at the floor, preset from the model, then gives VOUT into 2 MOhm. Where the model finds no floor up to 10 MHz, the steady run is at 10 MHz and gives the best VOUT.
 
 The figures below are from one run of `make clock-floor`, which took 17 minutes on seven workers.
