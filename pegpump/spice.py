@@ -4,7 +4,7 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -118,10 +118,11 @@ def run(deck, folder, corner, parameters=None, files=(), expect=(), may_fail=())
     return Result(folder, found)
 
 
-def run_all(jobs, workers=None, keep_going=False):
+def run_all(jobs, workers=None, keep_going=False, progress=None):
     """Run keyword sets of `run` side by side, one ngspice a worker; results in the jobs' order.
 
     With `keep_going` a failed run gives its SimulationError in its place instead of stopping the rest.
+    With `progress`, a name, each run prints a line under that name as it ends.
     """
     workers = workers or os.cpu_count() or 1
 
@@ -135,4 +136,15 @@ def run_all(jobs, workers=None, keep_going=False):
             return error
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, jobs))
+        if progress is None:
+            return list(pool.map(one, jobs))
+
+        # print each run as it ends, keeping the jobs' order in the results
+        futures = {pool.submit(one, job): index for index, job in enumerate(jobs)}
+        results = [None] * len(jobs)
+        for done, future in enumerate(as_completed(futures), 1):
+            index = futures[future]
+            results[index] = future.result()
+            state = "failed" if isinstance(results[index], SimulationError) else "done"
+            print(f"{progress}: {done}/{len(jobs)} {state}: {jobs[index]['folder']}", flush=True)
+        return results

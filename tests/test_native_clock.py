@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from pegpump import corners, spice
-from pegpump.models import clock_figures, loop_gain, startup_figures, steady_figures
+from pegpump.models import clock_figures, diode_table, loop_gain, startup_figures, steady_figures
 from pegpump.studies import clock_floor, native_clock, native_forms
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -369,18 +369,8 @@ def test_lift_ratios_by_hand():
 
 def flat_transistors(text, top):
     """Transistors under a subcircuit of a netlist, counted through its instances."""
-    bodies, name = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if line.lower().startswith(".subckt"):
-            name = words[1]
-            bodies[name] = []
-        elif line.lower().startswith(".ends"):
-            name = None
-        elif name and line.startswith("X"):
-            bodies[name].append(words)
     count = 0
-    for words in bodies[top]:
+    for words in (line.split() for line in native_forms.subcircuit_bodies(text)[top]):
         count += 1 if any(word.startswith("sky130_fd_pr__nfet") for word in words) else 0
         if not any(word.startswith("sky130_fd_pr__") for word in words):
             count += flat_transistors(text, words[-1])
@@ -495,3 +485,18 @@ def test_floor_figure(search, words):
     found = native_clock.floor_figure(SimpleNamespace(search=search))
     print(f"{search and (search.index, search.passed)}: {found}")
     assert found == clock_floor.CLOCKS[20] if words is None else words in found
+
+
+@pytest.mark.parametrize(
+    "first, positive, passes",
+    [(0.0, False, True), (-1e-12, False, False), (0.0, True, False), (1e-12, True, True)],
+)
+def test_read_rising_start(tmp_path, first, positive, passes):
+    path = tmp_path / "table.txt"
+    path.write_text(f"{first!r} 1\n1e-9 2\n")
+    print(f"axis from {first!r}, positive {positive}: passes {passes}")
+    if passes:
+        assert diode_table.read_rising(path, 2, positive=positive)[1, 1] == 2
+    else:
+        with pytest.raises(ValueError, match="does not rise"):
+            diode_table.read_rising(path, 2, positive=positive)

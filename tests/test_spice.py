@@ -70,3 +70,18 @@ def test_keep_going(tmp_path):
     results = spice.run_all(jobs, workers=2, keep_going=True)
     assert results[0].figures["amps"] == pytest.approx(1e-3)
     assert isinstance(results[1], spice.SimulationError)
+
+
+def test_progress(tmp_path, capsys):
+    good, bad = deck(tmp_path / "good.sp", 'let amps = -i(v1)\necho "amps = $&amps"'), deck(tmp_path / "bad.sp", "nosuchcommand")
+    jobs = [
+        dict(deck=bad, folder=tmp_path / "bad", corner=TYPICAL, parameters={"volts": 1}),
+        dict(deck=good, folder=tmp_path / "good", corner=TYPICAL, parameters={"volts": 2}, expect=["amps"]),
+    ]
+    results = spice.run_all(jobs, workers=2, keep_going=True, progress="study")
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert isinstance(results[0], spice.SimulationError) and results[1].figures["amps"] == pytest.approx(2e-3)
+    assert sorted(lines) == sorted([f"study: 1/2 failed: {tmp_path / 'bad'}", f"study: 2/2 done: {tmp_path / 'good'}"]) or sorted(lines) == sorted(
+        [f"study: 1/2 done: {tmp_path / 'good'}", f"study: 2/2 failed: {tmp_path / 'bad'}"]
+    )

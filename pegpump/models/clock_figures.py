@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .diode_table import read_numbers
+from .diode_table import read_rising
 
 # Whole clock periods measured at the end of a run
 CYCLES = 4
@@ -69,21 +69,10 @@ class Figures:
 
 def read(path, columns=COLUMNS):
     """{column: array} and the time axis of a bench's wrdata file of `columns`; a garbled file raises ValueError."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-
-    # read every line as numbers
-    table = read_numbers(path, 2 * len(columns))
-    if len(table) < 2:
-        raise ValueError(f"{path}: fewer than two rows")
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: a value is not a finite number")
+    table = read_rising(path, 2 * len(columns))
 
     # check that every column shares the time axis
     time = table[:, 0]
-    if time[0] < 0 or np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time does not rise from row to row")
     for index in range(1, len(columns)):
         if np.any(np.abs(table[:, 2 * index] - time) > 1e-15):
             raise ValueError(f"{path}: column {columns[index]} has a time axis of its own")

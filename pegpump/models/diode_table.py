@@ -86,6 +86,24 @@ def read_numbers(path, width):
     return np.array(rows)
 
 
+def read_rising(path, width, axis="time", positive=False):
+    """Rows of `width` finite numbers from a file that a deck wrote, the first column an axis that rises
+    from row to row and starts at or above zero, or above it where `positive`; a missing, short or
+    garbled file raises ValueError."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    table = read_numbers(path, width)
+    if len(table) < 2:
+        raise ValueError(f"{path}: fewer than two rows")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: a value is not a finite number")
+    start = table[0, 0]
+    if (start <= 0 if positive else start < 0) or np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError(f"{path}: {axis} does not rise from row to row")
+    return table
+
+
 def reduce(result):
     """The table rows of one run: drops at the tabled currents, reverse currents, capacitances."""
     sweep = read_numbers(result.file("sweep.txt"), 6)

@@ -2,11 +2,10 @@
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from .diode_table import read_numbers
+from .diode_table import read_rising
 
 # Margin that a ring's loop gain must show where its phase reaches -180 degrees (booster architecture,
 # section Clock drive: above 1 with margin); a factor of 2 is 6 dB
@@ -50,18 +49,8 @@ class Loop:
 
 def read(path):
     """Frequency and complex loop gain from a wrdata file of L's real and imaginary parts on one frequency column."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    table = read_numbers(path, 3)
-    if len(table) < 2:
-        raise ValueError(f"{path}: fewer than two rows")
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: a value is not a finite number")
-    frequency = table[:, 0]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise ValueError(f"{path}: frequency does not rise from row to row")
-    return frequency, table[:, 1] + 1j * table[:, 2]
+    table = read_rising(path, 3, "frequency", positive=True)
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
 def measure(frequency, loop):

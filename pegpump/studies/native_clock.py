@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,7 +13,7 @@ from .. import corners, spice
 from ..models import loop_gain, startup_figures, steady_figures
 from ..models.startup_figures import cpu_seconds
 from ..models.clock_figures import crossings
-from ..models.diode_table import read_numbers
+from ..models.diode_table import read_rising
 from . import clock_floor, native_forms
 
 # The project's root and the study's decks
@@ -195,18 +194,8 @@ class RingRun:
 
 def read_waveforms(path, columns):
     """Time and {name: values} of a wrdata file written with one time column."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    table = read_numbers(path, 1 + len(columns))
-    if len(table) < 2:
-        raise ValueError(f"{path}: fewer than two rows")
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: a value is not a finite number")
-    time = table[:, 0]
-    if time[0] < 0 or np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time does not rise from row to row")
-    return time, {name: table[:, index + 1] for index, name in enumerate(columns)}
+    table = read_rising(path, 1 + len(columns))
+    return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(columns)}
 
 
 def swinging_rises(time, signal, hysteresis):
@@ -249,27 +238,6 @@ def ring_run(time, outp, outn, current, vin):
     supply = -float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
     low, high = float(np.min(outp[inside])), float(np.max(outp[inside]))
     return RingRun(len(rises), first, frequency, early, low, high, supply)
-
-
-def run_jobs(jobs, workers):
-    """Run keyword sets of spice.run side by side, printing each as it ends; results, or errors, in the jobs' order."""
-    results = [None] * len(jobs)
-
-    # run one job, keeping its failure
-    def one(job):
-        try:
-            return spice.run(**job)
-        except spice.SimulationError as error:
-            return error
-
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
-        futures = {pool.submit(one, job): index for index, job in enumerate(jobs)}
-        for done, future in enumerate(as_completed(futures), 1):
-            index = futures[future]
-            results[index] = future.result()
-            state = "failed" if isinstance(results[index], spice.SimulationError) else "done"
-            print(f"native_clock: {done}/{len(jobs)} {state}: {jobs[index]['folder']}", flush=True)
-    return results
 
 
 def deck_text(template, replacements):
@@ -345,7 +313,7 @@ def study_devices(out, names, workers):
     jobs = [dict(deck=DECKS["devices"], folder=Path(out) / "devices" / name, corner=corners.named(name), parameters={"vin": VIN},
                  expect=["keeper_ua"] + [f"{device}_vgs{step}" for device in DEVICES for step in range(len(GATES))]) for name in names]
     print(f"native_clock: device currents at {len(jobs)} corners")
-    results = run_jobs(jobs, workers)
+    results = spice.run_all(jobs, workers, keep_going=True, progress="native_clock")
     return {name: result if isinstance(result, spice.SimulationError) else result.figures for name, result in zip(names, results)}
 
 
@@ -362,7 +330,7 @@ def study_rings(rings, out, names, workers):
             jobs.append(dict(deck=decks["ring"], folder=base / "ring", corner=corner, parameters={"vdd": VIN}, files=[netlist]))
             keys.append((ring.name, name))
     print(f"native_clock: loop checks and runs from rest of {len(rings)} rings at {len(names)} corners, {len(jobs)} runs")
-    results = run_jobs(jobs, workers)
+    results = spice.run_all(jobs, workers, keep_going=True, progress="native_clock")
 
     # read each loop gain and each ring's clock
     found = {}
@@ -430,7 +398,7 @@ def start_search(drive, out, workers, name="tt", vins=START_VINS):
                  parameters={"vdd": vin, "stop": f"{START_STOP:g}"}, files=[netlist], may_fail=PROBES) for vin in vins]
     print(f"native_clock: oscillator start at {name}, {len(jobs)} runs from rest of {1e6 * START_STOP:g} us")
     found = {}
-    for vin, result in zip(vins, run_jobs(jobs, workers)):
+    for vin, result in zip(vins, spice.run_all(jobs, workers, keep_going=True, progress="native_clock")):
         if isinstance(result, spice.SimulationError):
             found[vin] = result
             continue
@@ -555,7 +523,7 @@ def study_booster(drive, attempts, out, names, workers):
         more_jobs, more_keys = booster_jobs(attempt, out, names, ("steady",))
         jobs, keys = jobs + more_jobs, keys + more_keys
     print(f"native_clock: {drive.name} steady and start-up, {len(attempts)} attempts steady, at {len(names)} corners, {len(jobs)} runs")
-    results = run_jobs(jobs, workers)
+    results = spice.run_all(jobs, workers, keep_going=True, progress="native_clock")
     found, modes = {}, {}
     for key, result in zip(keys, results):
         found[key] = booster_figures(key[1], result)

@@ -374,8 +374,8 @@ def footprint(line):
     return copies * (sizes["w"] + 2 * enclosure) * (sizes["l"] + 2 * DIFFUSION)
 
 
-def drawn_area(text, top):
-    """The sum of the footprints of every device under a subcircuit of a netlist, counted through its instances, um2."""
+def subcircuit_bodies(text):
+    """{subcircuit: its instance lines} of a netlist."""
     bodies, name = {}, None
     for line in text.splitlines():
         if line.lower().startswith(".subckt"):
@@ -385,6 +385,12 @@ def drawn_area(text, top):
             name = None
         elif name and line.startswith("X"):
             bodies[name].append(line)
+    return bodies
+
+
+def drawn_area(text, top):
+    """The sum of the footprints of every device under a subcircuit of a netlist, counted through its instances, um2."""
+    bodies = subcircuit_bodies(text)
     if top not in bodies:
         raise ValueError(f"{top}: no such subcircuit")
     area = 0.0
