@@ -2,11 +2,12 @@
 
 CONFIG = signoff/booster.toml
 SKEWED = signoff/skewed.toml
+MC200 = signoff/mc200.toml
 VENV = .venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 
-.PHONY: all views merged fault-views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor clock-chain ring-model routes clock-drive native-clock clock-floor-targets netlist-check step-check pump-step-check settling-check parasitics startup-skewed
+.PHONY: all views merged fault-views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor clock-chain ring-model routes clock-drive native-clock clock-floor-targets netlist-check step-check pump-step-check settling-check parasitics startup-skewed mc200
 
 all: signoff
 
@@ -125,3 +126,10 @@ parasitics: merged
 # run the start-up bench at the six skewed corners, outside CI
 startup-skewed: merged
 	$(PYTHON) -m pegpump.studies.bench_checks skewed --workers 6
+
+# run the steady bench on 200 mismatch samples at tt and print the yield with its 95% interval, outside
+# CI. The yield is printed after a failed sign-off too, and the target then fails.
+mc200: merged
+	signoff run $(MC200); status=$$?; \
+	$(PYTHON) -m pegpump.models.yield_figures build/signoff/booster-mc200/spec/steady --samples 200 || exit 1; \
+	exit $$status

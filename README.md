@@ -83,6 +83,8 @@ The benches simulate the project's own extraction of the booster. `make merged` 
 
 The locked corners are signed off in `signoff/booster.toml`. The kit's sf and fs corners at -20, 27 and 80 C are the project's own, and `signoff/skewed.toml` holds them with the steady rows `vout_2meg_skewed` and `iin_steady_skewed` under the same limits. They need a configuration of their own, because signoff judges every row at each corner of its configuration, and the start-up row at the skewed corners runs outside CI (`make startup-skewed`).
 
+The locked yield row judges 40 mismatch samples of `steady` at tt in CI, and at a yield of 0.84 a draw of 40 still reaches the row's 36 passes about one time in five. `make mc200` therefore runs 200 samples outside CI under `signoff/mc200.toml`, whose configuration `booster-mc200` holds the row `vout_2meg_yield_200` at the same 0.9. `python -m pegpump.models.yield_figures` then prints the yield with its 95% Wilson interval, the samples that never settled or gave no clock, and the least clock swing.
+
 ## Building and signing off
 
 You need these system tools on your PATH. The two commands below do the rest of the set-up.
@@ -130,6 +132,7 @@ CI installs from Debian's packages any of these tools that Debian packages and t
 | `make settling-check` | runs `steady` at tt from presets 50 mV either side of 1.0 V, outside CI, and writes `build/study/bench_checks/settling/settling.md` |
 | `make parasitics` | runs a short `steady` at tt on the netlist with wire resistance beside the signed-off one, outside CI, and writes `build/study/bench_checks/parasitics/parasitics.md` |
 | `make startup-skewed` | runs `startup` at the six skewed corners, outside CI, and writes `build/study/bench_checks/skewed/skewed.md` |
+| `make mc200` | runs `steady` on 200 mismatch samples at tt with `signoff run signoff/mc200.toml`, outside CI, and prints the yield of VOUT at 1.0 V with its 95% interval |
 
 The generated views are committed under `views/`, and sign-off fails when they differ from the ones just built. After a change to a generator, copy `build/spice/*.spice` to `views/spice/`, `build/lef/*.lef` to `views/lef/`, `build/models/*.spice` to `views/models/` and `build/characterisation/*.csv` to `views/characterisation/`.
 
