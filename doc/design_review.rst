@@ -493,7 +493,7 @@ The fifth review read the third clock drive and the new budget for
 simulation against the specification, with no simulation, and added
 findings from the lead's runs (design review of the booster plan, section
 Fifth review). This table holds the four findings that the benches of the
-booster cover. The others belong to the third clock drive. The clock chain
+booster cover, and one of the project's own. The others belong to the third clock drive. The clock chain
 guide, section Benches on the extracted booster, gives the figures of every
 run named here.
 
@@ -548,6 +548,10 @@ run named here.
        calculations. ``make pump-step-check`` and ``make step-check`` halve
        the step of the pump bench and of both booster benches at tt and
        ff_hot. Both miss at ff_hot, as the clock chain guide sets out.
+   * - Yield judged on one draw of 40
+     - At tt the first chain gave 174 of 200 samples at 1.0 V.
+     - NORs of eight pFET stacks widen CLK1.
+     - ``make mc200`` runs 200 samples and prints the yield's interval.
 
 Findings of the fifth review for the third clock drive
 ------------------------------------------------------

@@ -50,11 +50,12 @@ RING_INVERTER = Inverter(
 RING_OSCILLATOR = RingOscillator(name="ring_oscillator", inverter=RING_INVERTER)
 
 # Non-overlap generator of three inverters of the ring's size and two NORs of one nFET finger of
-# 8 um for each input and four pFET stacks of 1 um
+# 8 um for each input and eight pFET stacks of 1 um. PHASE1 follows the shorter half of the ring's
+# clock, and the NORs' stronger pull-up starts it sooner after PHASE2 falls.
 NONOVERLAP_INVERTER = Inverter(
     name="nonoverlap_inverter", nfet_width=8 * um, nfet_fingers=1, pfet_width=1 * um, pfet_fingers=2, length=0.35 * um
 )
-NONOVERLAP_NOR = Nor(name="nonoverlap_nor", nfet_width=8 * um, nfet_fingers=1, pfet_width=1 * um, pfet_fingers=4, length=0.35 * um)
+NONOVERLAP_NOR = Nor(name="nonoverlap_nor", nfet_width=8 * um, nfet_fingers=1, pfet_width=1 * um, pfet_fingers=8, length=0.35 * um)
 NONOVERLAP = Nonoverlap(name="nonoverlap", inverter=NONOVERLAP_INVERTER, nor=NONOVERLAP_NOR)
 
 # Clock buffer of eight stages, each twice the last, from 8 um to 1,024 um of nFET: three single

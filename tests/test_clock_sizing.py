@@ -1,11 +1,13 @@
 """Clock chain sizing study"""
 
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from pegpump import corners
 from pegpump.studies import clock_sizing
+from pegpump.models import diode_table
 from pegpump.models.clock_figures import Figures
 
 # Lines as signoff sim prints them, one run passing and one whose post script failed
@@ -93,17 +95,25 @@ def test_first_look_refuses_overlapping_phases():
     assert vout is None and startup is None and reason == "the phases overlap"
 
 
+def test_first_look_gives_the_models_refusal():
+    # take edges and dead time that fill the whole period, which the Dickson model refuses
+    table = diode_table.read(Path(__file__).resolve().parents[1] / "views" / "characterisation" / "native_diode_05v0.csv")
+    vout, startup, reason = clock_sizing.first_look(corners.named("tt"), figures(edge=0.4, dead=0.95), table)
+    print(vout, startup, reason)
+    assert vout is None and startup is None and "leave no time" in reason
+
+
 # Clock and p-well voltage of the chain at each corner with a clock, from the sizing run of the clock
 # chain guide (section Sizing)
 SIZED = {
-    "tt": (1.4322e6, 0.28547),
-    "tt_cold": (3.164e5, 0.30048),
-    "tt_hot": (3.5248e6, 0.19445),
-    "ss": (4.6681e5, 0.28655),
-    "ss_hot": (1.6008e6, 0.19767),
-    "ff_cold": (9.555e5, 0.29987),
-    "ff": (3.4199e6, 0.28745),
-    "ff_hot": (6.8484e6, 0.19999),
+    "tt": (1.41486e6, 0.285617),
+    "tt_cold": (3.14405e5, 0.300562),
+    "tt_hot": (3.39261e6, 0.195005),
+    "ss": (4.78491e5, 0.286699),
+    "ss_hot": (1.58773e6, 0.198328),
+    "ff_cold": (9.33119e5, 0.299866),
+    "ff": (3.28051e6, 0.287527),
+    "ff_hot": (6.55727e6, 0.200494),
 }
 
 

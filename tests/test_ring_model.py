@@ -103,8 +103,8 @@ def test_capacitance_by_hand(loop):
 
 
 def test_pull_widths(loop):
-    print("a NOR's four series stacks of 1 um count as 2 um, and each input's nFET as 8 um")
-    assert loop.pull_width("PHASE1", "rise") == pytest.approx(2.0)
+    print("a NOR's eight series stacks of 1 um count as 4 um, and each input's nFET as 8 um")
+    assert loop.pull_width("PHASE1", "rise") == pytest.approx(4.0)
     assert loop.pull_width("PHASE1", "fall") == pytest.approx(8.0)
     assert loop.pull_width("N1", "rise") == pytest.approx(2.0)
     assert loop.pull_width("N1", "fall") == pytest.approx(8.0)

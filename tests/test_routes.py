@@ -34,7 +34,7 @@ def test_loss_refuses(node, switched, rail, capacitance):
 
 def test_ring_and_latch_by_hand():
     # add the loop's nets from the ring model, the NORs' inner pFET nodes only adding to them
-    loop = ring_model.Loop()
+    loop = ring_model.Loop(nonoverlap=routes.STUDIED_NONOVERLAP)
     nets = ("N1", "N2", "OUT", "INB", "DELAY1", "DELAY2", "PHASE1", "PHASE2")
     hand = sum(loop.capacitance(net) for net in nets)
     found = routes.switched_capacitance(0)
@@ -114,7 +114,8 @@ def test_present_chain_matches_the_model(table):
     lever = routes.Lever("present chain", routes.PRESENT_WELLS)
     for corner in routes.CORNERS:
         found = routes.frequency(table, lever, corner)
-        expected = ring_model.clock(table, corner, routes.VIN, routes.PRESENT_WELLS[corner]).frequency
+        loop = ring_model.Loop(nonoverlap=routes.STUDIED_NONOVERLAP)
+        expected = ring_model.clock(table, corner, routes.VIN, routes.PRESENT_WELLS[corner], k=routes.STUDIED_K, loop=loop).frequency
         print(f"{corner}: {found / 1e3:.0f} kHz")
         assert found == pytest.approx(expected, rel=1e-12)
 

@@ -21,9 +21,9 @@ TABLE = TOP / "views" / "characterisation" / "inverter.csv"
 DECK = TOP / "benches" / "ring_loop.sp"
 
 # The model's one fitted constant, each edge's time over C (VIN / 2) / I. It is the bench's period
-# at the fit run's corner and voltages over the model's period with K of 1, 1.251 in the fit run of
+# at the fit run's corner and voltages over the model's period with K of 1, 1.205 in the fit run of
 # python -m pegpump.models.ring_model.
-K = 1.25
+K = 1.205
 
 # The fit run's corner, VIN and p-well voltage. The p-well sits at the table's biased point, so the
 # fit rests on no interpolation.

@@ -190,17 +190,19 @@ def first_look(corner, figures, table):
     if figures.dead <= 0:
         return None, None, "the phases overlap"
     frequency = figures.frequency
-    pump = dickson.Pump(
-        stages=catalogue.PUMP.stages,
-        capacitance=catalogue.PUMP.stage_capacitance(corner.mim).to("F").magnitude,
-        frequency=frequency,
-        swing=figures.swing * VIN,
-        vin=VIN,
-        diode=table[corner.name],
-        edge_time=figures.edge / 0.8 / frequency,
-        dead_time=figures.dead / frequency,
-    )
+
+    # give the model's refusal of a clock shape as the reason, as for a load it can't carry
     try:
+        pump = dickson.Pump(
+            stages=catalogue.PUMP.stages,
+            capacitance=catalogue.PUMP.stage_capacitance(corner.mim).to("F").magnitude,
+            frequency=frequency,
+            swing=figures.swing * VIN,
+            vin=VIN,
+            diode=table[corner.name],
+            edge_time=figures.edge / 0.8 / frequency,
+            dead_time=figures.dead / frequency,
+        )
         loaded, heavier = pump.solve(clock_floor.LOAD).vout, pump.solve(clock_floor.LOAD / 2).vout
         return loaded, clock_floor.startup_time(loaded, heavier), ""
     except ValueError as error:

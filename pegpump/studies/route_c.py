@@ -79,14 +79,15 @@ def block(name, ports, lines):
     return "\n".join([f".subckt {name} {' '.join(ports)}", *lines, ".ends", ""])
 
 
-# Renamed copies of the catalogue's gates, so that no subcircuit shares a library cell's name
+# Renamed copies of the catalogue's gates, so that no subcircuit shares a library cell's name. The
+# NORs keep the four pFET stacks of the first chain's latch that the attempts were run with.
 RING_INVERTER = replace(catalogue.RING_INVERTER, name="route_c_ring_inverter")
 RING_RESISTOR_NAME = "route_c_ring_resistor"
 NONOVERLAP = replace(
     catalogue.NONOVERLAP,
     name="route_c_nonoverlap",
     inverter=replace(catalogue.NONOVERLAP_INVERTER, name="route_c_nonoverlap_inverter"),
-    nor=replace(catalogue.NONOVERLAP_NOR, name="route_c_nonoverlap_nor"),
+    nor=replace(catalogue.NONOVERLAP_NOR, name="route_c_nonoverlap_nor", pfet_fingers=4),
 )
 
 # The first chain's buffer stages with fewer, wider fingers, one instance a stage, so that a run

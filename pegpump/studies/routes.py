@@ -26,11 +26,12 @@ RATIO = 3.3
 HOT_SLOW, HOT_FAST, SLOW = "ss_hot", "ff_hot", "ss"
 CORNERS = (HOT_SLOW, HOT_FAST, SLOW)
 
-# P-well voltage of the present chain's runs at each corner, V (clock chain guide, section Sizing)
+# P-well voltage at each corner in the sizing runs of the studied chain, whose NORs had four pFET
+# stacks, V
 PRESENT_WELLS = {HOT_SLOW: 0.198, HOT_FAST: 0.200, SLOW: 0.287}
 
-# The ring model's clock over the present chain's simulated clock (clock chain guide, section
-# Sizing). The model reads the 80 C ratio 12% low and the ss clock 14% high there.
+# The ring model's clock over the studied chain's simulated clock in the same runs. The model reads
+# the 80 C ratio 12% low and the ss clock 14% high there.
 MODEL_OVER_CLOCK = {HOT_SLOW: 1.000, HOT_FAST: 0.876, SLOW: 1.137}
 
 # P-well voltages of a feed that sets the p-well by process, V
@@ -52,8 +53,8 @@ MARGIN = 0.050
 # The plan's rail voltage, V
 RAIL = 0.45
 
-# The chain's clock at tt, Hz (clock chain guide, section Sizing), at which the Dickson model gives
-# each pump node's level
+# The studied chain's clock at tt in the same runs, Hz, at which the Dickson model gives each pump
+# node's level
 TT_CLOCK = 1.432e6
 
 # Buffer stages that the plan's rail feeds, up to stage 3 or stage 4 (1.3 to 2.3 pF in the booster
@@ -108,11 +109,17 @@ class Lever:
     added_stages: int = 0
 
 
+# The first chain's latch as routes A and B were studied on it, with four pFET stacks in each NOR, and
+# the ring model's K as fitted to that loop, so that the study's figures stand as the choice was made
+STUDIED_NONOVERLAP = dataclasses.replace(catalogue.NONOVERLAP, nor=dataclasses.replace(catalogue.NONOVERLAP_NOR, pfet_fingers=4))
+STUDIED_K = 1.25
+
+
 def lighter_loop():
     """The loop with each buffer's first stage at half the size, 4 um of nFET and 1 um of pFET."""
     first = dataclasses.replace(catalogue.BUFFER_STAGES[0], nfet_width=4 * um, pfet_fingers=1)
     buffer = dataclasses.replace(catalogue.BUFFER, inverters=(first,) + catalogue.BUFFER.inverters[1:])
-    return ring_model.Loop(buffer=buffer)
+    return ring_model.Loop(nonoverlap=STUDIED_NONOVERLAP, buffer=buffer)
 
 
 def wider_pfets():
@@ -120,9 +127,9 @@ def wider_pfets():
     replace = dataclasses.replace
     ring = replace(catalogue.RING_OSCILLATOR, inverter=replace(catalogue.RING_INVERTER, pfet_fingers=4))
     nonoverlap = replace(
-        catalogue.NONOVERLAP,
+        STUDIED_NONOVERLAP,
         inverter=replace(catalogue.NONOVERLAP_INVERTER, pfet_fingers=4),
-        nor=replace(catalogue.NONOVERLAP_NOR, pfet_fingers=8),
+        nor=replace(STUDIED_NONOVERLAP.nor, pfet_fingers=8),
     )
     first = replace(catalogue.BUFFER_STAGES[0], pfet_fingers=4)
     buffer = replace(catalogue.BUFFER, inverters=(first,) + catalogue.BUFFER.inverters[1:])
@@ -163,7 +170,8 @@ def frequency(table, lever, corner):
     if lever.added_stages < 0 or lever.added_stages % 2:
         raise ValueError(f"added_stages: {lever.added_stages!r} is not an even number of at least 0")
     supply = lever.supplies.get(corner, VIN)
-    clock = ring_model.clock(PfetBias(table, lever.pfet_bias), corner, supply, lever.wells[corner], loop=lever.loop)
+    loop = lever.loop or ring_model.Loop(nonoverlap=STUDIED_NONOVERLAP)
+    clock = ring_model.clock(PfetBias(table, lever.pfet_bias), corner, supply, lever.wells[corner], k=STUDIED_K, loop=loop)
 
     # lengthen the ring by an inner node's rise and fall for each added stage
     inner = clock.delays[("N1", "rise")] + clock.delays[("N1", "fall")]
@@ -249,7 +257,7 @@ def highest_well(table, lever):
 # -- route B's switched capacitance
 
 
-def chain_gates(ring=catalogue.RING_OSCILLATOR, nonoverlap=catalogue.NONOVERLAP, buffer=catalogue.BUFFER):
+def chain_gates(ring=catalogue.RING_OSCILLATOR, nonoverlap=STUDIED_NONOVERLAP, buffer=catalogue.BUFFER):
     """(stage, gate) of the whole chain with the booster's nets; stage 0 is the ring and latch, then each buffer stage."""
     gates = [(0, Gate(gate.cell, {port: {"IN": "PHASE2"}.get(net, net) for port, net in gate.nets.items()})) for gate in ring.gates()]
     gates += [(0, Gate(gate.cell, {port: {"IN": "OUT"}.get(net, net) for port, net in gate.nets.items()})) for gate in nonoverlap.gates()]

@@ -20,7 +20,7 @@ pegpump is a Python library of SKY130 layout primitives and the low-voltage boos
 | `chain_bias` | the same resistor in 6 segments, the feed of the clock chain's p-wells | SUPPLY, PWELL, VSS |
 | `dickson_pump` | nine `native_diode_05v0` and eight `mim_array` stages of 10 pF, inside a closed guard ring | IN, CLK1, CLK2, OUT, VSS |
 | `ring_oscillator` | three `ring_inverter` in a line, each of one nFET finger of 8 um and two pFET fingers of 1 um at 0.35 um, in one isolated p-well inside a p+ substrate ring; its loop closes through `nonoverlap` | IN, OUT, VDD, VSS, PWELL |
-| `nonoverlap` | three `nonoverlap_inverter`, each the size of `ring_inverter`, and two cross-coupled `nonoverlap_nor` of one nFET finger of 8 um for each input and four series pFET stacks of 1 um, in the same kind of well | IN, PHASE1, PHASE2, VDD, VSS, PWELL |
+| `nonoverlap` | three `nonoverlap_inverter`, each the size of `ring_inverter`, and two cross-coupled `nonoverlap_nor` of one nFET finger of 8 um for each input and eight series pFET stacks of 1 um, in the same kind of well | IN, PHASE1, PHASE2, VDD, VSS, PWELL |
 | `clock_buffer` | eight inverter stages, each twice the last, from 8 um to 1,024 um of nFET with a quarter of that in pFET, in the same kind of well | IN, OUT, VDD, VSS, PWELL |
 | `clock_drive` | `chain_bias`, `ring_oscillator`, `nonoverlap` and one `clock_buffer` for each phase, in three rows with spines of VIN, VSS and PWELL on the left | CLK1, CLK2, VIN, VSS |
 | `booster` | `clock_drive` above `dickson_pump`, laid out whole in 228.4 um by 374.6 um | VIN, VOUT, VSS |
@@ -55,7 +55,7 @@ Five models under `pegpump.models` give the figures that every later simulation 
 | `diode_table` | each native diode's forward drop, reverse current and terminal capacitance against cathode voltage at the fifteen project corners | `views/characterisation/*.csv` |
 | `inverter_table` | the inverter's nFET and pFET drain current per um at VIN of 0.25 V to 0.30 V, with the body plain and forward-biased, at the fifteen project corners | `views/characterisation/inverter.csv` |
 | `dickson` | VOUT of a pump against stages, stage capacitance, the clocks' frequency, swing, edge time and dead time, parasitic ratio, diode table and load, with its open-circuit voltage and output resistance | none |
-| `ring_model` | the clock's frequency from the ring oscillator closed through the non-overlap generator, at a corner of the inverter table, a VIN and a p-well voltage, with one fitted constant K of 1.25 | none |
+| `ring_model` | the clock's frequency from the ring oscillator closed through the non-overlap generator, at a corner of the inverter table, a VIN and a p-well voltage, with one fitted constant K of 1.205 | none |
 
 ```python
 from pegpump import catalogue

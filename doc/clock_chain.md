@@ -72,7 +72,7 @@ Every gate has a gate length of 0.35 um, and every gate's nFETs are four times a
 |---|---|---|---|
 | `ring_inverter` | one finger of 8 um | two fingers of 1 um | the three stages of `ring_oscillator` |
 | `nonoverlap_inverter` | one finger of 8 um | two fingers of 1 um | the three inverters of `nonoverlap` |
-| `nonoverlap_nor` | one finger of 8 um for each input | four series stacks of 1 um | both NORs of `nonoverlap` |
+| `nonoverlap_nor` | one finger of 8 um for each input | eight series stacks of 1 um | both NORs of `nonoverlap` |
 | `buffer_stage1` | one finger of 8 um | two fingers of 1 um | stage 1 of `clock_buffer` |
 | `buffer_stage2` | one finger of 16 um | four fingers of 1 um | stage 2 |
 | `buffer_stage3` | two fingers of 16 um | eight fingers of 1 um | stage 3 |
@@ -121,13 +121,15 @@ A run with fewer than four whole periods of both clocks through VIN / 2 gives no
 | Corner | Buffer | Clock | Swing | Dead time | VIN current |
 |---|---|---|---|---|---|
 | ss | four stages, each four times the last | no clock at the stage capacitors | | | |
-| ss | eight stages, each twice the last | 467 kHz | 78.6% | 15.6% | 3.9 uA |
+| ss | eight stages, each twice the last | 479 kHz | 85.3% | 10.3% | 4.4 uA |
 | tt | four stages, each four times the last | no clock at the stage capacitors | | | |
-| tt | eight stages, each twice the last | 1,432 kHz | 87.9% | 11.5% | 12.8 uA |
+| tt | eight stages, each twice the last | 1,415 kHz | 89.3% | 6.9% | 13.9 uA |
 
 These runs are the study's own, with the body-bias resistor's temperature coefficients put back.
 
-**The final stage.** A larger final stage would raise the swing and lower the droop at every corner, but at ff_hot the chain already draws 83.9 uA of the 100 uA that the photovoltaic cell gives. Each stage of the taper adds gate capacitance that switches at 6.8 MHz there, so the final stage stays at 1,024 um of nFET.
+**The final stage.** A larger final stage would raise the swing and lower the droop at every corner, but at ff_hot the chain already draws 87.0 uA of the 100 uA that the photovoltaic cell gives. Each stage of the taper adds gate capacitance that switches at 6.6 MHz there, so the final stage stays at 1,024 um of nFET.
+
+**The NORs' pull-up.** PHASE1 follows the shorter half of the ring's clock, so CLK1 is the narrower clock, and its swing at the stage capacitors sets VOUT. Each NOR has eight pFET stacks, so that PHASE1 rises soon after PHASE2 falls. That widens CLK1, which raises its swing and makes it less sensitive to the mismatch of the chain's small gates. The section Figures at every corner gives the yield of VOUT that results.
 
 **The p-well's feed.** The chain holds 4,160 um of nFET. The least feed of the body-bias leakage rule, 2,674 MOhm um over that width, is 643 kOhm, so `chain_bias` has six segments. In scratch runs with the 25 segments of `body_bias`, the p-well fell to about 0.17 V when hot, the phases overlapped at ff_hot and its swing fell to 64%.
 
@@ -135,23 +137,23 @@ These runs are the study's own, with the body-bias resistor's temperature coeffi
 
 | Corner | Floor | Clock | Swing | Droop | Dead time | Duty 1/2 | VIN current | P-well | From rest |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 562 kHz | 1,432 kHz | 87.9% | 24.5 mV | 11.5% | 30/43% | 12.8 uA | 0.285 V | starts |
-| tt_cold | none | 316 kHz | 89.8% | 23.1 mV | 12.0% | 31/41% | 2.4 uA | 0.300 V | starts |
-| tt_hot | 1,120 kHz | 3,525 kHz | 80.1% | 48.8 mV | 12.1% | 27/45% | 38.0 uA | 0.194 V | starts |
+| tt | 562 kHz | 1,415 kHz | 89.3% | 18.2 mV | 6.9% | 38/45% | 13.9 uA | 0.286 V | starts |
+| tt_cold | none | 314 kHz | 91.9% | 15.5 mV | 7.8% | 38/43% | 2.6 uA | 0.301 V | starts |
+| tt_hot | 1,120 kHz | 3,393 kHz | 78.7% | 51.0 mV | 5.2% | 41/47% | 40.5 uA | 0.195 V | starts |
 | ss_cold | none | no clock | | | | | | | no clock in 200 us |
-| ss | 794 kHz | 467 kHz | 78.6% | 58.8 mV | 15.6% | 26/37% | 3.9 uA | 0.287 V | starts |
-| ss_hot | 891 kHz | 1,601 kHz | 82.2% | 39.2 mV | 14.6% | 27/41% | 17.1 uA | 0.198 V | starts |
-| ff_cold | 1,000 kHz | 956 kHz | 92.0% | 13.7 mV | 9.1% | 31/45% | 7.3 uA | 0.300 V | starts |
-| ff | 708 kHz | 3,420 kHz | 88.6% | 20.3 mV | 9.5% | 30/45% | 30.7 uA | 0.287 V | starts |
-| ff_hot | 2,240 kHz | 6,848 kHz | 73.8% | 45.9 mV | 13.2% | 23/43% | 83.9 uA | 0.200 V | starts |
+| ss | 794 kHz | 478 kHz | 85.3% | 37.0 mV | 10.3% | 37/40% | 4.4 uA | 0.287 V | starts |
+| ss_hot | 891 kHz | 1,588 kHz | 83.1% | 29.4 mV | 9.6% | 36/43% | 18.7 uA | 0.198 V | starts |
+| ff_cold | 1,000 kHz | 933 kHz | 92.8% | 16.8 mV | 5.3% | 39/46% | 7.8 uA | 0.300 V | starts |
+| ff | 708 kHz | 3,280 kHz | 89.5% | 24.7 mV | 3.6% | 42/47% | 33.0 uA | 0.288 V | starts |
+| ff_hot | 2,240 kHz | 6,557 kHz | 65.4% | 86.7 mV | read as 95.4% | 54/54% | 87.0 uA | 0.200 V | starts |
 | sf_cold | 708 kHz | no clock | | | | | | | no clock in 200 us |
 | sf | 891 kHz | no clock | | | | | | | no clock in 200 us |
 | sf_hot | 3,550 kHz | no clock | | | | | | | no clock in 200 us |
-| fs_cold | none | no clock | | | | | | | no clock in 200 us |
+| fs_cold | none | 356 kHz | 87.5% | 19.0 mV | 3.1% | 36/42% | 2.4 uA | 0.345 V | no clock in 200 us |
 | fs | 1,780 kHz | no clock | | | | | | | no clock in 200 us |
 | fs_hot | 708 kHz | no clock | | | | | | | no clock in 200 us |
 
-VIN current stays under 100 uA and the dead time over 2% at every corner with a clock. The clock meets its floor at tt, tt_hot, ss_hot, ff, ff_hot, and misses it at ss and, by 4%, at ff_cold. No corner meets the swing or the droop target.
+VIN current stays under 100 uA at every corner with a clock. The dead time is over 2% at each of them but ff_hot, where each clock is high for 54% of the period, so that they overlap and the measure reads the overlap as a gap. The clock meets its floor at tt, tt_hot, ss_hot, ff and ff_hot, and misses it at ss and, by 7%, at ff_cold. fs_cold has a clock only from the preset, and no corner meets the swing or the droop target.
 
 ### First look at VOUT and start-up
 
@@ -159,43 +161,45 @@ These are not sign-off figures. The Dickson model of the hand models guide takes
 
 | Corner | VOUT | Start-up |
 |---|---|---|
-| tt | 0.979 V | none |
-| tt_cold | 0.671 V | none |
-| tt_hot | 0.696 V | none |
-| ss | 0.704 V | none |
-| ss_hot | 0.377 V | none |
-| ff_cold | 0.919 V | none |
-| ff | 1.121 V | 0.48 ms |
-| ff_hot | 0.292 V | none |
+| tt | 1.071 V | 0.86 ms |
+| tt_cold | 0.708 V | none |
+| tt_hot | 0.980 V | none |
+| ss | 0.784 V | none |
+| ss_hot | 0.755 V | none |
+| ff_cold | 0.963 V | none |
+| ff | 1.220 V | 0.36 ms |
+| ff_hot | none, the model refuses an edge and a dead time that fill the period | none |
+| fs_cold | 0.552 V | none |
 
-The model reads low here, because it takes the measured 10% to 90% edge as a straight ramp, while the chain's edges are fast at first and then creep towards the rail. A scratch run of the sizing bench at tt, lengthened to 1 ms and not kept, ended at 1.049 V and still rising by about 1 mV every 50 us. The benches will settle VOUT on the extracted booster.
+The model takes the measured 10% to 90% edge as a straight ramp, while the chain's edges are fast at first and then creep towards the rail. The benches settle VOUT on the extracted booster.
 
 ### Ring model
 
-The ring model of the hand models guide (section Ring model) predicts each clock from the inverter table, given the run's p-well voltage. It lies within a factor of 1.3 of the clock at all eight corners that have one.
+The ring model of the hand models guide (section Ring model) predicts each clock from the inverter table, given the run's p-well voltage. It lies within a factor of 1.3 of the clock at the eight locked corners that have one, and misses fs_cold, where the p-well stands at 0.345 V.
 
 | Corner | Clock | Model | Model over clock |
 |---|---|---|---|
-| tt | 1,432 kHz | 1,396 kHz | 0.974 |
-| tt_cold | 316 kHz | 322 kHz | 1.017 |
-| tt_hot | 3,525 kHz | 3,184 kHz | 0.903 |
-| ss | 467 kHz | 531 kHz | 1.137 |
-| ss_hot | 1,601 kHz | 1,601 kHz | 1.000 |
-| ff_cold | 956 kHz | 811 kHz | 0.849 |
-| ff | 3,420 kHz | 2,973 kHz | 0.869 |
-| ff_hot | 6,848 kHz | 5,999 kHz | 0.876 |
+| tt | 1,415 kHz | 1,380 kHz | 0.976 |
+| tt_cold | 314 kHz | 319 kHz | 1.014 |
+| tt_hot | 3,393 kHz | 3,137 kHz | 0.925 |
+| ss | 478 kHz | 541 kHz | 1.130 |
+| ss_hot | 1,588 kHz | 1,599 kHz | 1.007 |
+| ff_cold | 933 kHz | 793 kHz | 0.850 |
+| ff | 3,280 kHz | 2,914 kHz | 0.888 |
+| ff_hot | 6,557 kHz | 5,890 kHz | 0.898 |
+| fs_cold | 356 kHz | 112 kHz | 0.315 |
 
-The seven corners with no clock have nothing to judge.
+The six corners with no clock have nothing to judge.
 
 ### Where the chain misses, and why
 
 | Corners | Miss | What limits it |
 |---|---|---|
 | sf_cold, sf, sf_hot | no clock at the stage capacitors | the kit's sf pFET carries 0.99 to 119 nA/um at 0.30 V, against 10.8 to 117 nA/um for the biased nFET, so every pull-up of the chain is four to forty times weaker than its pull-down at the chosen ratio |
-| fs_cold, fs, fs_hot | no clock at the stage capacitors | the reverse, a biased nFET of 1.0 to 23 nA/um against a pFET of 976 to 3,490 nA/um |
+| fs_cold, fs, fs_hot | no clock at the stage capacitors, but for a slow one at fs_cold from the preset | the reverse, a biased nFET of 1.0 to 23 nA/um against a pFET of 976 to 3,490 nA/um |
 | ss_cold | no clock at the stage capacitors | the biased nFET carries 1.5 nA/um, and no clock meets VOUT and start-up there in any case |
 | ss, ff_cold | clock under the floor | the time around the loop, six gate delays and the latch's, with the biased nFET at 7.85 nA/um at ss |
-| every corner | swing and droop | the final stage of 1,024 um of nFET, which the VIN current at ff_hot holds back, and edges of 11% to 41% of the period |
+| every corner | swing and droop | the final stage of 1,024 um of nFET, which the VIN current at ff_hot holds back, and edges of 17% to 35% of the period |
 
 The skewed corners show that at 0.30 V no single ratio of nFET to pFET width serves both sf and fs. A chain that runs there needs more than a ratio, for example a bias on each kind of well that sets the two currents against each other, which is beyond this part of the work.
 
@@ -267,7 +271,7 @@ Two benches measure the booster after extraction, `steady` and `startup`, each a
 
 ### The merged netlist
 
-signoff simulates whatever netlist the booster's `extracted` key names, and it first checks that this netlist matches the schematic and holds at least half of Magic's wiring capacitance. Magic's own netlist keeps every finger as a transistor of its own, 642 in the booster, and a transient's cost follows that count. `make merged` writes the same netlist with each group of parallel fingers as one transistor, 73 in all, and keeps the 186 wiring capacitors of 9.973 pF as they are.
+signoff simulates whatever netlist the booster's `extracted` key names, and it first checks that this netlist matches the schematic and holds at least half of Magic's wiring capacitance. Magic's own netlist keeps every finger as a transistor of its own, 658 in the booster, and a transient's cost follows that count. `make merged` writes the same netlist with each group of parallel fingers as one transistor, 89 in all, and keeps the 210 wiring capacitors of 10.05 pF as they are. The NORs' series pFETs don't merge, since no two of them share both channel nets.
 
 A merged transistor keeps one finger's w and l and takes `m` equal to its fingers, with the fingers' summed junction areas and perimeters shared out among them. You might expect one device of the summed w with `nf` equal to the fingers to do as well, since ngspice bins on w over nf. It does at tt, but not at the other corners, because the kit writes each corner's shift of vth0 in the instance's own w. The kit's `mult` carries the number of fingers, so that a merged group's mismatch is that of its whole area. `tests/test_merge.py` biases the booster's widest groups at VGS = VDS = 0.30 V and gives these currents against the fingers' own.
 
@@ -286,44 +290,44 @@ Both forms agree with the fingers to 1e-5 at tt. The test holds the merged group
 
 | Corner | Netlist | Clock, kHz | VOUT, mV | CPU, s per us |
 |---|---|---|---|---|
-| tt | magic | 936.59 | 162.433 | 0.736 |
-| tt | merged | 936.59 | 162.433 | 0.091 |
-| ff_hot | magic | 4,824.29 | 397.005 | 2.729 |
-| ff_hot | merged | 4,824.29 | 397.005 | 0.373 |
+| tt | magic | 1,804.35 | 165.161 | 1.638 |
+| tt | merged | 1,804.35 | 165.161 | 0.191 |
+| ff_hot | magic | 4,557.76 | 351.688 | 3.613 |
+| ff_hot | merged | 4,557.76 | 351.688 | 0.475 |
 
-The two netlists give the same clock and VOUT to every digit printed at both corners, well within the plan's 1% and 2 mV. The merged netlist runs 8.1 times faster at tt and 7.3 times at ff_hot.
+The two netlists give the same clock and VOUT to every digit printed at both corners, well within the plan's 1% and 2 mV. The merged netlist runs 8.6 times faster at tt and 7.6 times at ff_hot. At tt the clock over these first 100 us is the second mode that the section Step limit describes.
 
 ### Capacitance alone
 
-The booster is extracted with capacitance alone (`parasitics = "c"`). With resistance, Magic adds 34,256 resistors, and a run costs about 31 s of CPU a simulated microsecond at tt, so that one start-up would take about 17 hours. At a clock near 1 MHz and currents of microamperes, the wires' resistance sets no time constant that matters. `make parasitics` holds that claim with one short steady run at tt on Magic's netlist with resistance, beside the same run on the signed-off netlist. Both are preset at 1.0 V and stop after four windows, so that VOUT is the last window's mean and not a settled value.
+The booster is extracted with capacitance alone (`parasitics = "c"`). With resistance, Magic adds 34,865 resistors, and a run costs about 35 s of CPU a simulated microsecond at tt, so that one start-up would take about 19 hours. At a clock near 1 MHz and currents of microamperes, the wires' resistance sets no time constant that matters. `make parasitics` holds that claim with one short steady run at tt on Magic's netlist with resistance, beside the same run on the signed-off netlist. Both are preset at 1.0 V and stop after four windows, so that VOUT is the last window's mean and not a settled value.
 
 These figures come from one run of `make parasitics`.
 
 | Netlist | Clock, kHz | Swing, % | VIN current, uA | VOUT, V | CPU, s |
 |---|---|---|---|---|---|
-| signed off, capacitance, merged | 934.1 | 90.65 | 11.44 | 1.0040 | 8 |
-| Magic's, resistance and capacitance | 932.9 | 90.61 | 11.40 | 1.0037 | 3,865 |
+| signed off, capacitance, merged | 898.4 | 92.26 | 12.32 | 1.0113 | 13 |
+| Magic's, resistance and capacitance | 897.3 | 92.13 | 12.28 | 1.0111 | 4,500 |
 
-With resistance the clock is 0.13% slower, and the swing, the VIN current and VOUT move by 0.04%, 0.4% and 0.3 mV. The run with resistance took 3,865 s of CPU for about 126 us of simulated time, about 31 s a microsecond.
+With resistance the clock is 0.12% slower, and the swing, the VIN current and VOUT move by 0.14%, 0.3% and 0.2 mV. The run with resistance took 4,500 s of CPU for about 129 us of simulated time, about 35 s a microsecond.
 
 ### Step limit
 
-Each bench finds the clock period in a short first run and then limits its step to a hundredth of that period. It takes the period from the last quarter of its 40 us first run, because the first chain starts at ff_hot in a second mode at about twice its clock. Where the clock is too slow for that, it takes the period after the first quarter. Where there is no clock at all, the start-up bench takes a step of 10 ns and the steady bench the step of a notional 200 kHz clock. `make step-check` runs each bench at tt and ff_hot at a hundredth of the period and at half of that. The start-up runs stop at 100 us.
+Each bench finds the clock period in a short first run and then limits its step to a hundredth of that period. It takes the period from the last quarter of its 40 us first run, because the first chain starts at tt in a second mode at about twice its clock. Where the clock is too slow for that, it takes the period after the first quarter. Where there is no clock at all, the start-up bench takes a step of 10 ns and the steady bench the step of a notional 200 kHz clock. `make step-check` runs each bench at tt and ff_hot at a hundredth of the period and at half of that. The start-up runs stop at 100 us.
 
 These figures come from one run of `make step-check`. For `steady` the clock and VOUT are the bench's own figures. For `startup` the clock is taken over the last 20 periods before 100 us and VOUT is its mean over them.
 
 | Bench | Corner | Steps a period | Clock, kHz | VOUT, V | CPU, s |
 |---|---|---|---|---|---|
-| steady | tt | 100 | 934.03 | 1.0390 | 37.1 |
-| steady | tt | 200 | 935.15 | 1.0392 | 63.4 |
-| startup | tt | 100 | 936.59 | 0.1624 | 9.2 |
-| startup | tt | 200 | 937.69 | 0.1638 | 14.7 |
-| steady | ff_hot | 100 | 4,815.13 | 0.8617 | 39.9 |
-| steady | ff_hot | 200 | 4,842.60 | 0.8851 | 73.3 |
-| startup | ff_hot | 100 | 4,824.29 | 0.3970 | 35.3 |
-| startup | ff_hot | 200 | 4,872.73 | 0.4000 | 60.0 |
+| steady | tt | 100 | 898.15 | 1.0950 | 49.3 |
+| steady | tt | 200 | 899.17 | 1.0955 | 88.9 |
+| startup | tt | 100 | 1,804.35 | 0.1652 | 19.6 |
+| startup | tt | 200 | 1,804.76 | 0.1651 | 38.2 |
+| steady | ff_hot | 100 | 4,552.10 | 1.3353 | 55.1 |
+| steady | ff_hot | 200 | 4,581.53 | 1.3242 | 142.8 |
+| startup | ff_hot | 100 | 4,557.76 | 0.3517 | 50.5 |
+| startup | ff_hot | 200 | 4,584.44 | 0.3533 | 78.4 |
 
-At tt, halving the step moves neither bench past the plan's 1% of clock and 2 mV of VOUT. At ff_hot both benches miss. The start-up bench's clock moves by 1.0% and its VOUT by 3.0 mV, and the first chain's period there hangs on numerical detail, because it starts in a second oscillation mode (fifth plan review, finding 35). The steady bench's VOUT at ff_hot moves by 23 mV, because the output's time constant there is about 176 windows against 32 at tt, so that the extrapolation magnifies a small change of the windows' means. Both time constants come from the window means of the corner table's runs below. ff_hot misses its VOUT row by more than 100 mV at either step. This check is to be made again with the third clock drive, which must oscillate in one mode.
+At tt, halving the step moves neither bench past the plan's 1% of clock and 2 mV of VOUT. At ff_hot the start-up bench passes, with its clock moving by 0.59% and its VOUT by 1.6 mV. The steady bench misses there, with its clock moving by 0.65% and its VOUT by 11.1 mV, because the output's time constant at ff_hot is about 159 windows against 27 at tt, so that the extrapolation magnifies a small change of the windows' means. Both time constants come from the window means of the corner table's runs below. ff_hot meets its VOUT row by more than 300 mV at either step. At tt the chain starts at about twice its settled clock, in the second oscillation mode of the fifth plan review's finding 35. In the corner table's start-up run at tt, read over windows of 10 us, the clock falls from 1.81 MHz to its settled 0.90 MHz between 200 us and 400 us. At ff_hot the same reading finds the settled clock from 10 us on. This check is to be made again with the third clock drive, which must oscillate in one mode.
 
 The pump alone with ideal clocks, at its clock floor, shows the same at ff_hot. `make pump-step-check` runs it at tt and ff_hot at a hundredth of the period and at half of that, with the clock shape of the clock floor study. Each settled run prints its charge balance, the mean VIN current over VOUT over the load plus the output capacitor's drift.
 
@@ -340,62 +344,64 @@ At tt halving the step moves VOUT by 0.87 mV and passes. At ff_hot it moves VOUT
 
 ### Settling rule
 
-The steady bench starts from VOUT and the pump nodes preset on a line from VIN to 1.0 V. After each window of 20 clock periods it extrapolates VOUT by Aitken's rule from that window's mean and the means of the windows 10 and 20 before it, and it stops once the extrapolation moves less than 1 mV from one window to the next. The plan names three neighbouring windows. At tt the output's time constant is about 32 windows, so neighbouring means shrink by only 3% a window, and a microvolt of ripple moves their extrapolation by about a millivolt. Windows ten apart shrink by about a quarter. A run needs at least 22 windows, and one that has not settled after 40 prints no VOUT and no steady VIN current. Where the short first run finds no clock, a window is 100 us, 20 periods of a notional 200 kHz.
+The steady bench starts from VOUT and the pump nodes preset on a line from VIN to 1.0 V. After each window of 20 clock periods it extrapolates VOUT by Aitken's rule from that window's mean and the means of the windows 10 and 20 before it, and it stops once the extrapolation moves less than 1 mV from one window to the next. The plan names three neighbouring windows. At tt the output's time constant is about 27 windows, so neighbouring means shrink by only 4% a window, and a microvolt of ripple moves their extrapolation by about a millivolt. Windows ten apart shrink by about a third. A run needs at least 22 windows, and one that has not settled after 40 prints no VOUT and no steady VIN current. Where the short first run finds no clock, a window is 100 us, 20 periods of a notional 200 kHz.
 
 `make settling-check` runs the bench at tt from presets 50 mV below and above 1.0 V, with means ten windows apart and with neighbouring means (`--at spacing=1`).
 
 | Windows between the means | Preset, V | VOUT, V | Windows run | CPU, s |
 |---|---|---|---|---|
-| 10 | 0.95 | 1.0404 | 23 | 37.7 |
-| 10 | 1.05 | 1.0388 | 23 | 35.1 |
-| 1 | 0.95 | 1.0416 | 7 | 13.4 |
-| 1 | 1.05 | 1.0393 | 10 | 16.9 |
+| 10 | 0.95 | 1.0964 | 23 | 48.4 |
+| 10 | 1.05 | 1.0944 | 23 | 50.3 |
+| 1 | 0.95 | 1.0987 | 6 | 15.8 |
+| 1 | 1.05 | 1.0941 | 6 | 14.9 |
 
-With means ten windows apart the two presets agree within 1.63 mV, inside the plan's 2 mV. Neighbouring means stop 2.38 mV apart and miss it, which is why the bench spaces them. The hot corners are not preset from below as the plan asks, because a deck can't tell the corners apart. They run from the same preset of 1.0 V, and ff_hot settles 140 mV under it.
+With means ten windows apart the two presets agree within 1.97 mV, inside the plan's 2 mV. Neighbouring means stop 4.55 mV apart and miss it, which is why the bench spaces them. The hot corners are not preset from below as the plan asks, because a deck can't tell the corners apart. They run from the same preset of 1.0 V, and ff_hot settles above it.
 
 ### Figures at every corner
 
-The table gives the figures of a run of `.ci/run` on a clean clone at commit 98b53fb, read by `python -m pegpump.studies.bench_checks corners`. VOUT is the steady bench's settled value, and the clock, its swing at the stage capacitors and the steady VIN current come from the same runs. The start-up VIN current is the largest mean over 20 clock periods up to the crossing, or the run's mean current where the clock gave fewer periods. CI runs the start-up bench at the nine locked corners only.
+The table gives the figures of one run of `make signoff` on this design, read by `python -m pegpump.studies.bench_checks corners`. VOUT is the steady bench's settled value, and the clock, its swing at the stage capacitors and the steady VIN current come from the same runs. The start-up VIN current is the largest mean over 20 clock periods up to the crossing, or the run's mean current where the clock gave fewer periods. CI runs the start-up bench at the nine locked corners only.
 
 | Corner | VOUT, V | Start-up, ms | Clock, kHz | Swing, % | Steady VIN, uA | Start-up VIN, uA | Start-up CPU, s |
 |---|---|---|---|---|---|---|---|
-| tt | 1.039 | none in 2 ms | 934 | 90.9 | 11.1 | 18.2 | 133 |
-| tt_cold | 0.454 | none in 2 ms | 200 | 85.5 | 3.0 | 3.7 | 29 |
-| tt_hot | 1.203 | 1.274 | 2,357 | 84.2 | 34.7 | 50.7 | 378 |
-| ss_cold | 0.066 | none in 2 ms | no clock |  | 0.5 | 0.4, no clock | 90 |
-| ss | 0.519 | none in 2 ms | 304 | 69.8 | 4.3 | 5.5 | 45 |
-| ss_hot | 0.876 | none in 2 ms | 1,053 | 85.2 | 16.0 | 24.0 | 145 |
-| ff_cold | 0.830 | none in 2 ms | 608 | 92.2 | 7.1 | 10.3 | 146 |
-| ff | 1.260 | 0.717 | 2,272 | 92.5 | 25.1 | 40.6 | 197 |
-| ff_hot | 0.862 | none in 2 ms | 4,815 | 58.8 | 79.7 | 103.0 | 576 |
-| sf_cold | 0.212 | not run | no clock |  | 0.2 | not run |  |
-| sf | 0.284 | not run | no clock |  | 1.4 | not run |  |
-| sf_hot | 0.304 | not run | no clock |  | 12.9 | not run |  |
-| fs_cold | 0.099 | not run | no clock |  | 1.7 | not run |  |
+| tt | 1.095 | 1.603 | 898 | 92.9 | 11.3 | 19.2 | 219 |
+| tt_cold | 0.515 | none in 2 ms | 193 | 84.8 | 3.3 | 4.1 | 54 |
+| tt_hot | 1.303 | 0.967 | 2,215 | 86.4 | 33.6 | 48.4 | 164 |
+| ss_cold | 0.099 | none in 2 ms | no clock |  | 0.6 | 0.7, no clock | 110 |
+| ss | 0.619 | none in 2 ms | 305 | 83.5 | 5.0 | 6.6 | 54 |
+| ss_hot | 0.992 | none in 2 ms | 1,020 | 87.5 | 16.8 | 25.1 | 192 |
+| ff_cold | 0.882 | none in 2 ms | 577 | 93.4 | 7.4 | 10.4 | 157 |
+| ff | 1.300 | 0.597 | 2,127 | 93.6 | 24.8 | 40.7 | 102 |
+| ff_hot | 1.335 | 1.098 | 4,552 | 67.7 | 82.5 | 96.3 | 351 |
+| sf_cold | 0.212 | not run | no clock |  | 0.3 | not run |  |
+| sf | 0.288 | not run | no clock |  | 2.8 | not run |  |
+| sf_hot | 0.309 | not run | no clock |  | 20.5 | not run |  |
+| fs_cold | 0.137 | not run | 235 | 61.0 | 2.2 | not run |  |
 | fs | not settled | not run | no clock |  | none | not run |  |
-| fs_hot | 0.258 | not run | no clock |  | 39.5 | not run |  |
+| fs_hot | 0.258 | not run | no clock |  | 39.3 | not run |  |
 
-The booster meets VOUT at tt, tt_hot and ff, and start-up within 2 ms at tt_hot and ff only. At tt VOUT settles at 1.039 V, but a start-up from rest is still at 0.97 V after 2 ms. The VIN current stays within 100 uA in steady state at every corner, and at ff_hot start-up draws 103.0 uA, over the limit. The skewed corners give no clock, as in the sizing runs on the schematic, and their VOUT is what the diodes pass from VIN. At fs the steady bench has not settled after 40 windows. `signoff/pending` lists each miss with these figures. With 40 mismatch samples at tt, 37 reach 1.0 V, which meets the specification's yield of 0.9.
+The booster meets VOUT at tt, tt_hot, ff and ff_hot, and start-up within 2 ms at tt, tt_hot, ff and ff_hot. The VIN current stays within 100 uA at every corner, in steady state and in start-up. At ff_hot the two clocks stand above VIN / 2 together for part of each period, and the steady bench's dead time there reads that overlap as a long gap. The skewed corners other than fs_cold give no clock, as in the sizing runs on the schematic, and their VOUT is what the diodes pass from VIN. At fs the steady bench has not settled after 40 windows. `signoff/pending` lists each miss with these figures.
 
-`make startup-skewed` runs the start-up bench at the six skewed corners outside CI. These figures, `startup_1v_skewed`, come from one run of it. No corner crosses 1.0 V, since none has a clock, and the start-up VIN current is each run's mean.
+The locked yield row's 40 mismatch samples at tt all reach 1.0 V. `make mc200` gives the yield on 200 samples. In one run of it all 200 reach 1.0 V, a yield of 1.000 with a 95% interval of 0.981 to 1.000, and no sample loses its clock. Over the 200 samples VOUT has a mean of 1.093 V, a standard deviation of 9.1 mV and a least value of 1.056 V, and the least swing is 90.6%.
+
+`make startup-skewed` runs the start-up bench at the six skewed corners outside CI. These figures, `startup_1v_skewed`, come from one run of it. No corner crosses 1.0 V. Only fs_cold has a clock, and the start-up VIN current is each run's mean.
 
 | Corner | Start-up, ms | VOUT at the end, V | Start-up VIN current, uA | CPU, s |
 |---|---|---|---|---|
-| sf_cold | none in 2 ms | 0.212 | 0.28, no clock | 98 |
-| sf | none in 2 ms | 0.283 | 1.53, no clock | 124 |
-| sf_hot | none in 2 ms | 0.305 | 12.02, no clock | 163 |
-| fs_cold | none in 2 ms | 0.082 | 1.73, no clock | 96 |
-| fs | none in 2 ms | 0.157 | 13.26, no clock | 94 |
-| fs_hot | none in 2 ms | 0.259 | 39.58, no clock | 96 |
+| sf_cold | none in 2 ms | 0.213 | 0.36, no clock | 137 |
+| sf | none in 2 ms | 0.288 | 2.92, no clock | 190 |
+| sf_hot | none in 2 ms | 0.309 | 20.73, no clock | 257 |
+| fs_cold | none in 2 ms | 0.108 | 2.27 | 77 |
+| fs | none in 2 ms | 0.157 | 13.35, no clock | 137 |
+| fs_hot | none in 2 ms | 0.259 | 39.35, no clock | 127 |
 
 ### Cost and CI time
 
-In the same run the benches took 64.3 core-minutes of ngspice, as the figure `cpu_s` of each run adds up.
+In the run of the corner table the benches took 67.3 core-minutes of ngspice, as the figure `cpu_s` of each run adds up.
 
 | Runs | Core-minutes |
 |---|---|
-| `steady` at the nine locked corners, with 40 mismatch samples at tt and the run at VIN 0.25 V | 29.1 |
-| `startup` at the nine locked corners | 29.0 |
-| `steady` at the six skewed corners | 6.2 |
+| `steady` at the nine locked corners, with 40 mismatch samples at tt and the run at VIN 0.25 V | 37.1 |
+| `startup` at the nine locked corners | 23.4 |
+| `steady` at the six skewed corners | 6.8 |
 
-The whole of `.ci/run` took 26.6 minutes on this machine of eight cores, with 85.7 minutes of CPU in all. A machine of two cores would take about 43 minutes from that CPU time, within the 60 minutes that CI may take. The start-up at ff_hot, 576 s of CPU, is the longest single run. Its step is 2.1 ns, a hundredth of its period. A start-up run meets the target of about 2 core-minutes at tt_cold, ss_cold and ss only, and the skewed corners' start-up runs outside CI until it does everywhere. pytest runs its cases one after another, in 6.2 minutes, so CI needs no parallel pytest.
+That run of `make signoff` took 18.7 minutes on this machine of eight cores while other runs shared it, with 70.7 minutes of CPU in all, and the unit tests took 7.9 minutes more on one core. A machine of two cores would take about 40 minutes from that CPU time, within the 60 minutes that CI may take. The start-up at ff_hot, 351 s of CPU, is the longest single run, with a step of a hundredth of its period. A start-up run meets the target of about 2 core-minutes at tt_cold, ss_cold, ss and ff only, and the skewed corners' start-up runs outside CI until it does everywhere. pytest runs its cases one after another, so CI needs no parallel pytest.

@@ -149,7 +149,7 @@ The first booster holds 642 transistors in its extraction. Fewer device lines di
 
 ## Routes A and B
 
-`make routes` runs the hand checks of both routes (`pegpump.studies.routes`), with no simulation.
+`make routes` runs the hand checks of both routes (`pegpump.studies.routes`), with no simulation. It keeps the latch that the checks were made on, whose NORs have four pFET stacks, and the ring model's K of 1.25 that was fitted to it, so that its figures stand as the choice was made.
 
 Route A keeps the chain on VIN. On the ring model, the clock ratio between ff_hot and ss_hot at 80 C comes within 3.3 only with a p-well fed by process, which must sit at 0.040 V or less at ff_hot and at 0.30 V at ss_hot. With every lever that the model can express, ss reaches 833 kHz on the model and 699 kHz once the model's error at ss is taken out, against the 794 kHz floor. Route A is not worth building.
 
@@ -181,7 +181,7 @@ The rail's flying and reservoir capacitors take 56 MIM units of 1.2 pF in attemp
 
 ## Running the study
 
-`make clock-drive` writes the attempts' netlists, decks and signoff configuration under `build/study/clock_drive`, runs the switch bench at ss_cold, the start-up deck at the five corners, the unloaded deck at VIN 0.50 V and the oscillator search at tt, and writes `build/study/clock_drive/clock_drive.md`. It takes about an hour and a half on eight cores. `python -m pegpump.studies.clock_drive --report-only` writes the tables again from the runs already there. The study and its decks are outside CI, and no locked row reads them.
+The attempts keep the latch that they were run with, whose NORs have four pFET stacks. `make clock-drive` writes the attempts' netlists, decks and signoff configuration under `build/study/clock_drive`, runs the switch bench at ss_cold, the start-up deck at the five corners, the unloaded deck at VIN 0.50 V and the oscillator search at tt, and writes `build/study/clock_drive/clock_drive.md`. It takes about an hour and a half on eight cores. `python -m pegpump.studies.clock_drive --report-only` writes the tables again from the runs already there. The study and its decks are outside CI, and no locked row reads them.
 
 The tables of the study also hold a second calculation of one run's start-up VIN current. For attempt 1 at tt, `pegpump.models.startup_figures` gives 21.511 uA and a plain loop over the same windows gives 21.513 uA.
 

@@ -253,14 +253,14 @@ The table holds the nFET with its body plain and forward-biased by 0.3 V. The mo
 
 | Net | Driven by | Capacitance |
 |---|---|---|
-| PHASE2 | `nonoverlap_nor` | 111.8 fF |
-| PHASE1 | `nonoverlap_nor` | 78.9 fF |
+| PHASE2 | `nonoverlap_nor` | 124.9 fF |
+| PHASE1 | `nonoverlap_nor` | 92.0 fF |
 | OUT | `ring_inverter` | 71.1 fF |
-| INB, DELAY2 | `nonoverlap_inverter` | 44.0 fF |
+| INB, DELAY2 | `nonoverlap_inverter` | 55.6 fF |
 | N1, N2 | `ring_inverter` | 38.2 fF |
 | DELAY1 | `nonoverlap_inverter` | 38.2 fF |
 
-Every gate pulls down through 8 um of nFET and up through 2 um of pFET, counting the NOR's four stacks of 1 um at half.
+Every gate pulls down through 8 um of nFET. The inverters pull up through 2 um of pFET, and the NORs through 4 um, counting their eight stacks of 1 um at half.
 
 The period comes from one cycle of events, starting when PHASE2 rises. Each edge starts at the later of the last edges of the inputs it waits for, and never before its own net's last edge. A NOR's output falls as soon as one input rises, and rises only once both inputs are low, so it takes the later of their two falls. The cycle ends when PHASE2 rises again.
 
@@ -279,7 +279,7 @@ The period comes from one cycle of events, starting when PHASE2 rises. Each edge
 
 `Loop()` reads the gates of `ring_oscillator`, `nonoverlap` and the first stage of `clock_buffer` from the catalogue and joins them as the bench does. It checks each edge of the cycle against the gate that drives its net, and raises `ValueError` when a gate takes other inputs, when a net has no single driver, or when an input has not last moved the other way. A change to the chain's netlists that the cycle does not follow therefore stops the model rather than giving a wrong clock.
 
-K is the model's one fitted constant, 1.25. It was fitted once, at tt with VIN and the p-well at 0.30 V, as the bench's period there over the model's period with K of 1. That p-well voltage is the table's biased point, so the fit rests on no interpolation. Every edge scales with K, so `fit` gives it from one run.
+K is the model's one fitted constant, 1.205. It was fitted once, at tt with VIN and the p-well at 0.30 V, as the bench's period there over the model's period with K of 1. That p-well voltage is the table's biased point, so the fit rests on no interpolation. Every edge scales with K, so `fit` gives it from one run.
 
 The model raises `ValueError` for a VIN outside the table's 0.25 V to 0.30 V, a p-well voltage outside 0 V to 0.3 V, a corner that the table lacks or a K that is not a positive number. It never extrapolates.
 
@@ -289,29 +289,29 @@ The model raises `ValueError` for a VIN outside the table's 0.25 V to 0.30 V, a 
 
 `make ring-model` runs `python -m pegpump.models.ring_model`, three ngspice runs at a time. It repeats the fit run and reports the K that it gives, then runs the bench at the fifteen project corners with VIN at 0.30 V and the p-well held at 0.20 V, and writes `build/study/ring_model/ring_model.md`. The p-well voltage lies between the table's two biases, so these runs test the interpolation as well as the corners.
 
-The figures below are from one run of `make ring-model`, which took 20 seconds. Its fit run gave 1.51 MHz at tt, and K refitted to it was 1.251. The second column is a ring inverter's pull-up current over its pull-down current in the model, 2 um of pFET against 8 um of nFET with its body at the p-well voltage.
+The figures below are from one run of `make ring-model`, which took 28 seconds. Its fit run gave 1.49 MHz at tt, and K refitted to it was 1.205. The second column is a ring inverter's pull-up current over its pull-down current in the model, 2 um of pFET against 8 um of nFET with its body at the p-well voltage.
 
 | Corner | Pull-up over pull-down | Model | ngspice | Model over ngspice | Within 1.3 |
 |---|---|---|---|---|---|
-| tt | 9.78 | 873 kHz | 976 kHz | 0.894 | yes |
-| tt_cold | 10.4 | 164 kHz | 177 kHz | 0.929 | yes |
-| tt_hot | 8.32 | 3.26 MHz | 3.54 MHz | 0.921 | yes |
-| ss_cold | 1.9 | 51.2 kHz | 44 kHz | 1.164 | yes |
-| ss | 2.98 | 359 kHz | 341 kHz | 1.050 | yes |
-| ss_hot | 3.86 | 1.62 MHz | 1.6 MHz | 1.013 | yes |
-| ff_cold | 31.6 | 401 kHz | 532 kHz | 0.754 | no |
-| ff | 19.4 | 1.82 MHz | 2.33 MHz | 0.785 | yes |
-| ff_hot | 11.7 | 6 MHz | 6.8 MHz | 0.882 | yes |
-| sf_cold | 0.0467 | 28.8 kHz | 24.8 kHz | 1.160 | yes |
-| sf | 0.171 | 404 kHz | 328 kHz | 1.232 | yes |
-| sf_hot | 0.407 | 2.53 MHz | 2.08 MHz | 1.220 | yes |
-| fs_cold | 530 | 52 kHz | run failed, the loop did not oscillate |  | no, run failed |
-| fs | 170 | 343 kHz | run failed, the loop did not oscillate |  | no, run failed |
-| fs_hot | 63.6 | 1.53 MHz | run failed, the loop did not oscillate |  | no, run failed |
+| tt | 9.78 | 857 kHz | 957 kHz | 0.895 | yes |
+| tt_cold | 10.4 | 161 kHz | 173 kHz | 0.929 | yes |
+| tt_hot | 8.32 | 3.21 MHz | 3.43 MHz | 0.937 | yes |
+| ss_cold | 1.9 | 52 kHz | 45.1 kHz | 1.151 | yes |
+| ss | 2.98 | 359 kHz | 343 kHz | 1.049 | yes |
+| ss_hot | 3.86 | 1.61 MHz | 1.58 MHz | 1.016 | yes |
+| ff_cold | 31.6 | 390 kHz | 517 kHz | 0.755 | no |
+| ff | 19.4 | 1.78 MHz | 2.22 MHz | 0.801 | yes |
+| ff_hot | 11.7 | 5.88 MHz | 6.55 MHz | 0.897 | yes |
+| sf_cold | 0.0467 | 32.1 kHz | 27.5 kHz | 1.167 | yes |
+| sf | 0.171 | 443 kHz | 357 kHz | 1.240 | yes |
+| sf_hot | 0.407 | 2.71 MHz | 2.21 MHz | 1.229 | yes |
+| fs_cold | 530 | 50.5 kHz | run failed, the loop did not oscillate |  | no, run failed |
+| fs | 170 | 333 kHz | run failed, the loop did not oscillate |  | no, run failed |
+| fs_hot | 63.6 | 1.49 MHz | run failed, the loop did not oscillate |  | no, run failed |
 
 The model lies within 1.3 of ngspice at 11 of the 15 corners. These four corners miss, and each stays in the table as a listed miss.
 
-- At fs_cold, fs and fs_hot the loop does not oscillate. PHASE2 settles at 0.283 V, 0.277 V and 0.274 V. There the pull-up is 64 to 530 times as strong as the pull-down, so each inverter switches close to VIN and the loop holds a steady state. A run that started the loop from set node voltages, which the project does not keep, settled at the same levels. The model still gives a clock at these corners, because it has no notion of a loop that stops.
+- At fs_cold, fs and fs_hot the loop does not oscillate. PHASE2 settles at 0.284 V, 0.286 V and 0.285 V. There the pull-up is 64 to 530 times as strong as the pull-down, so each inverter switches close to VIN and the loop holds a steady state. A run that started the loop from set node voltages, which the project does not keep, settled at the same levels. The model still gives a clock at these corners, because it has no notion of a loop that stops.
 - At ff_cold the model reads low, just outside the window.
 
 The model's error follows the balance of the two devices. It reads high where the pull-up is the weaker, at the sf corners and ss_cold, and low where the pull-up is much the stronger, at ff and ff_cold. The model takes each edge as if its input had switched at once, and as if each gate switched at VIN / 2. An ngspice run of the loop at tt, sf and ff_cold with every node written, which the project does not keep, showed how both fail. At sf a fast falling edge that follows a slow rising one lasts several times its own delay, so the model reads high. At ff_cold the strong pFET moves each gate's switching point above VIN / 2, so the gates switch early and the model reads low.
