@@ -5,10 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from pegpump import corners
+from pegpump import catalogue, corners
 from pegpump.studies import clock_sizing
 from pegpump.models import diode_table
 from pegpump.models.clock_figures import Figures
+
+TABLES = Path(__file__).resolve().parents[1] / "views" / "characterisation"
 
 # Lines as signoff sim prints them, one run passing and one whose post script failed
 PRINTED = """\
@@ -97,7 +99,7 @@ def test_first_look_refuses_overlapping_phases():
 
 def test_first_look_gives_the_models_refusal():
     # take edges and dead time that fill the whole period, which the Dickson model refuses
-    table = diode_table.read(Path(__file__).resolve().parents[1] / "views" / "characterisation" / "native_diode_05v0.csv")
+    table = diode_table.read(TABLES / f"{catalogue.PUMP_DIODE.name}.csv")
     vout, startup, reason = clock_sizing.first_look(corners.named("tt"), figures(edge=0.4, dead=0.95), table)
     print(vout, startup, reason)
     assert vout is None and startup is None and "leave no time" in reason

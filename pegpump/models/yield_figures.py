@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import spice
+
 # Standard normal quantile of a two-sided 95% interval
 Z95 = 1.959964
 
@@ -17,7 +19,6 @@ SWING = "swing_pct"
 # A sample's run folder as signoff names it, and the figures that its post script printed there
 FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<number>\d+)$")
 POST_LOG = "post.log"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 @dataclass(frozen=True)
@@ -56,17 +57,14 @@ def read_sample(folder):
         raise ValueError(f"{folder}: no {POST_LOG}, so the run gave no figures")
 
     # read every figure, refusing a line that is not one
-    figures = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        found = FIGURE.match(line.strip())
-        if not found:
+    text = path.read_text()
+    for line in text.splitlines():
+        if line.strip() and not spice.FIGURE.match(line):
             raise ValueError(f"{path}: unreadable line {line.strip()!r}")
-        try:
-            figures[found[1]] = float(found[2])
-        except ValueError:
-            raise ValueError(f"{path}: {found[1]} is not a number: {found[2]!r}") from None
+    try:
+        figures = spice.figures(text)
+    except spice.SimulationError as error:
+        raise ValueError(f"{path}: {error}") from None
 
     # take the pass figure, which a run that never settled leaves out
     if "settled" not in figures:

@@ -10,6 +10,7 @@ from .. import catalogue
 from ..cell import subcircuits
 from ..cells import BodyBias, ClockBuffer, DicksonPump, Inverter, MimArray, NativeDiode
 from ..units import um
+from .routes import STUDIED_NONOVERLAP
 
 # Gate length of every switch
 LENGTH = 0.35
@@ -80,14 +81,14 @@ def block(name, ports, lines):
 
 
 # Renamed copies of the catalogue's gates, so that no subcircuit shares a library cell's name. The
-# NORs keep the four pFET stacks of the first chain's latch that the attempts were run with.
+# NORs are those of the latch that the attempts were run with.
 RING_INVERTER = replace(catalogue.RING_INVERTER, name="route_c_ring_inverter")
 RING_RESISTOR_NAME = "route_c_ring_resistor"
 NONOVERLAP = replace(
     catalogue.NONOVERLAP,
     name="route_c_nonoverlap",
     inverter=replace(catalogue.NONOVERLAP_INVERTER, name="route_c_nonoverlap_inverter"),
-    nor=replace(catalogue.NONOVERLAP_NOR, name="route_c_nonoverlap_nor", pfet_fingers=4),
+    nor=replace(STUDIED_NONOVERLAP.nor, name="route_c_nonoverlap_nor"),
 )
 
 # The first chain's buffer stages with fewer, wider fingers, one instance a stage, so that a run
