@@ -128,7 +128,7 @@ Findings
        follow, and the buffers get forward body bias. The plan's limit is a
        clock swing of at least 95% of VIN at the stage capacitors.
      - The ring's loop closes through the non-overlap generator's latch, so
-       the ring turns only once the latch has settled. The clock chain's
+       the ring waits for the latch. The clock chain's
        schematic sizing (clock chain guide, section Sizing) gives a swing of
        73.8% to 92.0% of VIN at the eight corners with a clock, under the
        limit at each. The steady bench prints the clock swing on the
@@ -493,7 +493,7 @@ The fifth review read the third clock drive and the new budget for
 simulation against the specification, with no simulation, and added
 findings from the lead's runs (design review of the booster plan, section
 Fifth review). This table holds the four findings that the benches of the
-booster cover, and one of the project's own. The others belong to the third clock drive. The clock chain
+booster cover, and two of the project's own. The others belong to the third clock drive. The clock chain
 guide, section Benches on the extracted booster, gives the figures of every
 run named here.
 
@@ -552,6 +552,11 @@ run named here.
      - At tt the first chain gave 174 of 200 samples at 1.0 V.
      - NORs of eight pFET stacks widen CLK1.
      - ``make mc200`` runs 200 samples and prints the yield's interval.
+   * - Phases called never high together
+     - At VIN 0.30 V both phases stand above VIN / 2 at tt_hot, ff and
+       ff_hot.
+     - The clock chain guide states where they overlap.
+     - Scratch runs of the extracted booster, not kept.
 
 Findings of the fifth review for the third clock drive
 ------------------------------------------------------

@@ -9,11 +9,12 @@ from .nor import Nor
 
 @dataclass(frozen=True)
 class Nonoverlap(GateRow):
-    """Two clock phases from one clock, never high together, in one isolated p-well.
+    """Two clock phases from one clock, in one isolated p-well.
 
     An inverter turns IN into INB, and a pair of the same inverter delays IN by two stages into
     DELAY2, through DELAY1. Two NORs are cross-coupled, PHASE1 = NOR(DELAY2, PHASE2) and
-    PHASE2 = NOR(INB, PHASE1), so that each phase rises only once the other has fallen. PHASE2
+    PHASE2 = NOR(INB, PHASE1), so that a rising phase waits for the other to fall. At VIN 0.30 V
+    that wait is partial, and in the booster the phases overlap at tt_hot, ff and ff_hot. PHASE2
     drives the ring oscillator, whose loop closes through this latch. The pair matches the delay
     that INB and the slower rise of PHASE2 add to the other side, so that both phases stay high
     for about the same time. The gates stand from the left in that order, and the layout is a

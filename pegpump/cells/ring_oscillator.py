@@ -14,8 +14,9 @@ class RingOscillator(GateRow):
     """Three copies of one inverter in a line, in one isolated p-well, whose loop closes outside.
 
     IN drives the first inverter and the third drives OUT, through the nodes N1 and N2. The ring's
-    loop closes through the non-overlap generator, whose PHASE2 drives IN, so that the ring can never
-    turn before the generator's latch has settled. The layout is a `GateRow`.
+    loop closes through the non-overlap generator, whose PHASE2 drives IN, so that the ring waits for
+    the generator's latch. At ff_hot with VIN 0.27 V it no longer does, and the loop runs at a small
+    swing. The layout is a `GateRow`.
     """
 
     name: str

@@ -4,7 +4,7 @@ The booster's clock chain is a three-stage ring oscillator, a two-phase non-over
 
 ## How the chain runs
 
-The ring's three inverters and the non-overlap generator's latch form one loop. PHASE2 of the non-overlap generator drives the ring's IN, and the ring's OUT drives the generator's IN. Each phase can rise only once the other has fallen, and the ring turns only once the latch has settled, so the ring can never run faster than the latch can follow. The clock's period is the time around that loop. Each phase then drives its own clock buffer, and each buffer drives the four stage capacitors of one phase of `dickson_pump`.
+The ring's three inverters and the non-overlap generator's latch form one loop. PHASE2 of the non-overlap generator drives the ring's IN, and the ring's OUT drives the generator's IN. The ring therefore waits for the latch, and the clock's period is the time around that loop. Each phase then drives its own clock buffer, and each buffer drives the four stage capacitors of one phase of `dickson_pump`.
 
 | Net of the booster | From | To |
 |---|---|---|
@@ -12,6 +12,8 @@ The ring's three inverters and the non-overlap generator's latch form one loop. 
 | clock | `ring_oscillator` OUT | `nonoverlap` IN |
 | phase 1 | `nonoverlap` PHASE1 | the first `clock_buffer` |
 | p-well | `chain_bias` PWELL | PWELL of every cell of the chain |
+
+At ff_hot with VIN 0.27 V the ring no longer waits for the latch. In a scratch run of the extracted booster, which is not kept, VIN stepped from 0.30 V to 0.27 V with 2 MOhm and 1 nF on VOUT and the steady bench's presets. The loop then ran at 3.7 MHz with the ring's clock swinging from 0.10 V to 0.27 V, and PHASE2 never fell below VIN / 2. VOUT fell from 1.02 V to 0.65 V over the 180 us after the step and was still falling when the run ended.
 
 ## Ring oscillator
 
@@ -31,21 +33,34 @@ The ring's three inverters and the non-overlap generator's latch form one loop. 
 
 ## Non-overlap generator
 
-`Nonoverlap` turns the ring's clock into two phases that are never high together. One inverter turns IN into INB. A pair of the same inverter delays IN by two stages, through DELAY1 to DELAY2. Two cross-coupled NORs give PHASE1 = NOR(DELAY2, PHASE2) and PHASE2 = NOR(INB, PHASE1).
+`Nonoverlap` turns the ring's clock into two phases. One inverter turns IN into INB. A pair of the same inverter delays IN by two stages, through DELAY1 to DELAY2. Two cross-coupled NORs give PHASE1 = NOR(DELAY2, PHASE2) and PHASE2 = NOR(INB, PHASE1).
 
 The pair is there for symmetry. PHASE2 waits for INB to fall and then rises through the NOR's series pFETs, so without the pair PHASE1 would stay high for two gate delays less than PHASE2.
 
 | Port | Meaning |
 |---|---|
 | IN | the clock from the ring oscillator |
-| PHASE1 | high while IN is low, once PHASE2 has fallen |
-| PHASE2 | high while IN is high, once PHASE1 has fallen |
+| PHASE1 | high while IN is low |
+| PHASE2 | high while IN is high |
 | VDD, VSS, PWELL | as in the ring oscillator |
 
 | Field | Meaning |
 |---|---|
 | `inverter` | the `Inverter` of INB and of the pair |
 | `nor` | the `Nor` of both phases |
+
+At VIN 0.30 V the phases can overlap. With a slow input they cross above VIN / 2, and in the booster both stand above VIN / 2 for part of each period at tt_hot, ff and ff_hot. Two scratch runs at VIN 0.30 V, which are not kept, show this.
+
+In the first, the extracted `nonoverlap` is fed from `chain_bias` and loaded by a first buffer stage on each phase and a ring inverter on PHASE2. Its input rises over 100 us and falls over 100 us. At tt the phases cross at 34% of VIN as IN rises and at 63% as it falls, and at ff_hot they cross at 80% both ways.
+
+In the second, the extracted booster runs with VOUT held at 1.0 V. The table gives the share of the time for which both signals of a pair stand above VIN / 2.
+
+| Corner | PHASE1 and PHASE2 | CLK1 and CLK2 |
+|---|---|---|
+| tt | 0% | 0% |
+| tt_hot | 13.6% | 4.9% |
+| ff | 17.5% | 0% |
+| ff_hot | 37.0% | 25.4% |
 
 ## Clock buffer
 
@@ -110,7 +125,7 @@ A run with fewer than four whole periods of both clocks through VIN / 2 gives no
 
 ### Choices
 
-**The loop through the latch.** In scratch runs made while sizing, which are not kept, a free-running ring of three inverters drove the non-overlap generator's latch. At tt and at ss the ring turned before the latch had settled, and one phase stayed low. The ring's loop therefore closes through the latch, so the ring can only turn once the latch has settled, and the clock's period is the time around that loop.
+**The loop through the latch.** In scratch runs made while sizing, which are not kept, a free-running ring of three inverters drove the non-overlap generator's latch. At tt and at ss the ring turned before the latch had settled, and one phase stayed low. The ring's loop therefore closes through the latch, so that the ring waits for the latch.
 
 **nFET-to-pFET ratio.** The inverter table gives the pFET's current per um with its n-well at VIN over the biased nFET's at 0.30 V as 21 at tt, 6.3 at ss, 0.38 at sf and 354 at fs. The chain takes nFETs four times as wide as the pFETs, a little under the balance at ss, where the nFET is weakest against the floor. In the same scratch runs a bare ring of ratio 4 still oscillated at sf, and one of ratio 8 ran too slowly there, while no ratio from 4 to 32 gave a ring of full swing at fs.
 
@@ -379,9 +394,9 @@ The table gives the figures of one run of `make signoff` on this design, read by
 | fs | not settled | not run | no clock |  | none | not run |  |
 | fs_hot | 0.258 | not run | no clock |  | 39.3 | not run |  |
 
-The booster meets VOUT at tt, tt_hot, ff and ff_hot, and start-up within 2 ms at tt, tt_hot, ff and ff_hot. The VIN current stays within 100 uA at every corner, in steady state and in start-up. At ff_hot the two clocks stand above VIN / 2 together for part of each period, and the steady bench's dead time there reads that overlap as a long gap. The skewed corners other than fs_cold give no clock, as in the sizing runs on the schematic, and their VOUT is what the diodes pass from VIN. At fs the steady bench has not settled after 40 windows. `signoff/pending` lists each miss with these figures.
+The booster meets VOUT at tt, tt_hot, ff and ff_hot, and start-up within 2 ms at tt, tt_hot, ff and ff_hot. The VIN current stays within 100 uA at every corner, in steady state and in start-up. At tt_hot and ff_hot the two clocks stand above VIN / 2 together for part of each period, as section Non-overlap generator sets out, and at ff_hot the steady bench's dead time reads that overlap as a long gap. The skewed corners other than fs_cold give no clock, as in the sizing runs on the schematic, and their VOUT is what the diodes pass from VIN. At fs the steady bench has not settled after 40 windows. `signoff/pending` lists each miss with these figures.
 
-The locked yield row's 40 mismatch samples at tt all reach 1.0 V. `make mc200` gives the yield on 200 samples. In one run of it all 200 reach 1.0 V, a yield of 1.000 with a 95% interval of 0.981 to 1.000, and no sample loses its clock. Over the 200 samples VOUT has a mean of 1.093 V, a standard deviation of 9.1 mV and a least value of 1.056 V, and the least swing is 90.6%.
+The locked yield row's 40 mismatch samples at tt all reach 1.0 V. `make mc200` gives the yield on 200 samples. In one run of it all 200 reach 1.0 V, a yield of 1.000 with a 95% interval of 0.981 to 1.000, so that the whole interval meets the specification's yield of 0.9. No sample loses its clock. Over the 200 samples VOUT has a mean of 1.093 V, a standard deviation of 9.1 mV and a least value of 1.056 V, and the least swing is 90.6%.
 
 `make startup-skewed` runs the start-up bench at the six skewed corners outside CI. These figures, `startup_1v_skewed`, come from one run of it. No corner crosses 1.0 V. Only fs_cold has a clock, and the start-up VIN current is each run's mean.
 
