@@ -97,6 +97,22 @@ def test_first_look_refuses_overlapping_phases():
     assert vout is None and startup is None and reason == "the phases overlap"
 
 
+@pytest.mark.parametrize("duty1, duty2", [(0.51, 0.5), (0.5, 0.51)])
+def test_first_look_refuses_clocks_high_together(duty1, duty2):
+    # take a dead time that the measure read as a gap, with duties over a period in all
+    table = diode_table.read(TABLES / f"{catalogue.PUMP_DIODE.name}.csv")
+    vout, startup, reason = clock_sizing.first_look(corners.named("tt"), figures(dead=0.4, duty1=duty1, duty2=duty2), table)
+    print(duty1, duty2, reason)
+    assert vout is None and startup is None and reason == "the phases overlap"
+
+
+def test_first_look_takes_duties_just_under_a_period():
+    table = diode_table.read(TABLES / f"{catalogue.PUMP_DIODE.name}.csv")
+    vout, startup, reason = clock_sizing.first_look(corners.named("tt"), figures(duty1=0.5, duty2=0.49), table)
+    print(vout, startup, reason)
+    assert vout is not None and reason == ""
+
+
 def test_first_look_gives_the_models_refusal():
     # take edges and dead time that fill the whole period, which the Dickson model refuses
     table = diode_table.read(TABLES / f"{catalogue.PUMP_DIODE.name}.csv")

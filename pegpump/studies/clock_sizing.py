@@ -187,7 +187,9 @@ def own_outcome(folder, corner):
 
 def first_look(corner, figures, table):
     """The Dickson model's VOUT into 2 MOhm and start-up time at a corner's measured clocks, or a reason."""
-    if figures.dead <= 0:
+    # refuse overlapping clocks, which the dead-time measure reads as a gap of nearly a period where
+    # each clock stands above VIN / 2 for over half of it
+    if figures.dead <= 0 or figures.duty1 + figures.duty2 > 1:
         return None, None, "the phases overlap"
     frequency = figures.frequency
 

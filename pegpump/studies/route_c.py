@@ -85,7 +85,7 @@ def block(name, ports, lines):
 RING_INVERTER = replace(catalogue.RING_INVERTER, name="route_c_ring_inverter")
 RING_RESISTOR_NAME = "route_c_ring_resistor"
 NONOVERLAP = replace(
-    catalogue.NONOVERLAP,
+    STUDIED_NONOVERLAP,
     name="route_c_nonoverlap",
     inverter=replace(catalogue.NONOVERLAP_INVERTER, name="route_c_nonoverlap_inverter"),
     nor=replace(STUDIED_NONOVERLAP.nor, name="route_c_nonoverlap_nor"),

@@ -97,7 +97,7 @@ class Lever:
 
     `wells` gives the p-well voltage at each corner and `supplies` the loop's supply where it is not
     VIN. `pfet_bias` puts every pFET's n-well that far below VIN. `loop` holds the loop's cells where
-    they differ from the catalogue's, and `added_stages` lengthens the ring by an even number of
+    they differ from the studied chain's, and `added_stages` lengthens the ring by an even number of
     inverters.
     """
 

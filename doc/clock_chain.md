@@ -172,7 +172,7 @@ VIN current stays under 100 uA at every corner with a clock. The dead time is ov
 
 ### First look at VOUT and start-up
 
-These are not sign-off figures. The Dickson model of the hand models guide takes each corner's measured clock, swing, edge and dead time and gives VOUT into 2 MOhm and the start-up time to 1.0 V.
+These are not sign-off figures. The Dickson model of the hand models guide takes each corner's measured clock, swing, edge and dead time and gives VOUT into 2 MOhm and the start-up time to 1.0 V. It takes no corner whose clocks overlap, which shows as a dead time of zero or less or as duties that add up to more than the period.
 
 | Corner | VOUT | Start-up |
 |---|---|---|
@@ -183,7 +183,7 @@ These are not sign-off figures. The Dickson model of the hand models guide takes
 | ss_hot | 0.755 V | none |
 | ff_cold | 0.963 V | none |
 | ff | 1.220 V | 0.36 ms |
-| ff_hot | none, the model refuses an edge and a dead time that fill the period | none |
+| ff_hot | none, the phases overlap | none |
 | fs_cold | 0.552 V | none |
 
 The model takes the measured 10% to 90% edge as a straight ramp, while the chain's edges are fast at first and then creep towards the rail. The benches settle VOUT on the extracted booster.
