@@ -7,7 +7,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 
-.PHONY: all views merged fault-views models leakage signoff test unit check-guard check-views check-rings study dickson-points clock-floor clock-chain ring-model routes clock-drive native-clock clock-floor-targets netlist-check step-check pump-step-check settling-check parasitics startup-skewed mc200
+.PHONY: all views merged fault-views models leakage signoff test unit check-guard check-views check-rings check-nitride study dickson-points clock-floor clock-chain ring-model routes clock-drive native-clock clock-floor-targets netlist-check step-check pump-step-check settling-check parasitics startup-skewed mc200
 
 all: signoff
 
@@ -44,7 +44,7 @@ leakage: views
 	$(PYTHON) -m pegpump.studies.body_leakage --spice build/spice --out build/leakage
 
 # check the built views, then sign off the locked corners and the skewed ones
-signoff: views models merged check-views check-rings
+signoff: views models merged check-views check-rings check-nitride
 	signoff run $(CONFIG)
 	signoff run $(SKEWED)
 
@@ -66,6 +66,10 @@ check-views: views
 # check the lone rings' labels, nets and taps in place of their LVS
 check-rings: views
 	$(PYTHON) -m pegpump.checks.lone_rings --build build
+
+# check the nitride cut around poly contacts and gates, three kit rules that the KLayout deck leaves out
+check-nitride: views
+	$(PYTHON) -m pegpump.checks.nitride_cut --build build
 
 # simulate the rival pump against the signed-off one with ideal clocks, outside CI
 study: $(INSTALLED)

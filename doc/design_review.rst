@@ -33,8 +33,9 @@ has a LEF view.
 The checks that run on these cells are the kit's DRC in KLayout and Magic,
 LVS in netgen, parasitic extraction, the LEF check, the read-back of each
 cell's views (``make check-views``), the lone rings' check that stands in
-for their LVS (``make check-rings``) and the guard ring layout check
-(``make check-guard``).
+for their LVS (``make check-rings``), the nitride cut check of three kit
+rules that sign-off's DRC does not see (``make check-nitride``) and the
+guard ring layout check (``make check-guard``).
 
 The hand models exist too. The photovoltaic cell is fitted to the published
 one, the native diodes are characterised at the nine locked corners, and

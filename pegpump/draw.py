@@ -38,6 +38,13 @@ class Canvas:
 
     def cuts(self, name, left, bottom, right, top):
         """As many cuts of a kind as fit in a box of both metals; returns how many."""
+        boxes = self.cut_boxes(name, left, bottom, right, top)
+        for box in boxes:
+            self.box(self.tech.CUTS[name].layer, *box)
+        return len(boxes)
+
+    def cut_boxes(self, name, left, bottom, right, top):
+        """The boxes, um, of as many cuts of a kind as fit in a box of both metals, drawing nothing."""
         cut = self.tech.CUTS[name]
         pitch = cut.size + cut.spacing
         side = max(cut.below_enclosure, cut.above_enclosure)
@@ -60,11 +67,12 @@ class Canvas:
         # centre the array on the grid
         x0 = self.snap(left + (width - across * pitch + cut.spacing) / 2)
         y0 = self.snap(bottom + (height - up * pitch + cut.spacing) / 2)
+        boxes = []
         for column in range(across):
             for row in range(up):
                 x, y = x0 + column * pitch, y0 + row * pitch
-                self.box(cut.layer, x, y, x + cut.size, y + cut.size)
-        return across * up
+                boxes.append((x, y, x + cut.size, y + cut.size))
+        return boxes
 
     def stack(self, lowest, highest, left, bottom, right, top):
         """Metal and vias from one metal up to another over a box, climbing the kit's vias."""

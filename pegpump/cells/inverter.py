@@ -88,6 +88,13 @@ class Inverter(Cell):
         pfet = self.pfet_bottom - self.tech.THIN["gate_contact_to_pdiff"] - size
         return (nfet, nfet + size), (pfet, pfet + size)
 
+    def gate_contact(self, device, finger):
+        """The box over which a finger of the "nfet" or "pfet" row takes its poly contacts."""
+        end = self.tech.CUTS["licon_poly"].below_end
+        left, right = self.gate(finger)
+        bottom, top = self.gate_contacts()[0 if device == "nfet" else 1]
+        return left, bottom - end, right, top + end
+
     def gate_edges(self):
         """Left edge of the first gate and right edge of the last, over both rows."""
         return self.gate(0)[0], self.gate(max(self.nfet_fingers, self.pfet_fingers) - 1)[1]
@@ -212,7 +219,6 @@ class Inverter(Cell):
         """
         rules = self.tech.THIN
         mcon = self.tech.CUTS["mcon"]
-        licon = self.tech.CUTS["licon_poly"]
         implant, bottom, top, bus = self.row(device)
         supply = "VSS" if device == "nfet" else "VDD"
         fingers = len(nets) - 1
@@ -233,7 +239,7 @@ class Inverter(Cell):
             else:
                 contact = pfet_contact
                 canvas.box("poly", left, contact[0] - rules["gate_pad_end"], right, top + rules["poly_endcap"])
-            canvas.cuts("licon_poly", left, contact[0] - licon.below_end, right, contact[1] + licon.below_end)
+            canvas.cuts("licon_poly", *self.gate_contact(device, finger))
 
         # draw the supply bus and each source and drain column
         canvas.box("met1", *bus)
@@ -261,14 +267,19 @@ class Inverter(Cell):
                     canvas.box("met1", middle - metal, bottom, middle + metal, bus[1] + BUS / 2)
 
     def draw_cover(self, canvas):
-        """Draw the nitride cut and the low-threshold implant over every gate, and the output plate over every drain."""
+        """Draw the nitride cut over the poly contacts, the low-threshold implant over every gate and the output plate over every drain."""
         rules = self.tech.THIN
-        nfet_contact, pfet_contact = self.gate_contacts()
         first, last = self.gate_edges()
 
-        # draw the nitride cut over both rows of poly contacts
+        # draw the nitride cut over both rows of poly contacts, past the outer ones by its enclosure
+        cuts = []
+        for device, fingers in (("nfet", self.nfet_fingers), ("pfet", self.pfet_fingers)):
+            for finger in range(fingers):
+                cuts += canvas.cut_boxes("licon_poly", *self.gate_contact(device, finger))
         npc = rules["npc_enclosure"]
-        canvas.box("npc", first, nfet_contact[0] - npc, last, pfet_contact[1] + npc)
+        left, bottom = min(cut[0] for cut in cuts), min(cut[1] for cut in cuts)
+        right, top = max(cut[2] for cut in cuts), max(cut[3] for cut in cuts)
+        canvas.box("npc", left - npc, bottom - npc, right + npc, top + npc)
 
         # draw the low-threshold implant over both rows of gates
         threshold = rules["lvtn_enclosure"]

@@ -117,8 +117,9 @@ THIN = {
     "gate_contact_to_diff": 0.19,
     "gate_contact_to_pdiff": 0.235,
     "gate_pad_end": 0.08,
-    # NPC around a poly contact
+    # NPC around a poly contact (licon.15) and from a gate (npc.4)
     "npc_enclosure": 0.1,
+    "npc_to_gate": 0.09,
     # implant and marker enclosures of diffusion or gate
     "nsdm_enclosure": 0.125,
     "psdm_enclosure": 0.125,

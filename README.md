@@ -117,6 +117,7 @@ CI installs from Debian's packages any of these tools that Debian packages and t
 | `make leakage` | runs the isolated inverter's p-well leakage at ff and 80 C, sizes its feed resistor and writes `build/leakage/body_leakage.md` |
 | `make check-views` | reads every cell's GDS, LEF and SPICE views back and compares their ports, pin layers and size |
 | `make check-rings` | checks that each ring cell's ports lie on closed, contacted tap rings of the right kind and are not shorted |
+| `make check-nitride` | checks the nitride cut around every poly contact and its space to gates, three kit rules that sign-off's DRC does not see |
 | `make check-guard` | checks the pump's guard ring on the built GDS |
 | `make study` | simulates the rival pump against the signed-off one with ideal clocks, outside CI, and writes `build/study/rival_pumps/rival_pumps.md` |
 | `make dickson-points` | sets the Dickson model beside ngspice runs of the pump at every point of its table, outside CI, and writes `build/study/dickson_points/dickson_points.md` |

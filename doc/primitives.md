@@ -6,6 +6,8 @@ The ring oscillator, the non-overlap generator and the clock buffers are built f
 
 `Inverter` draws `nfet_01v8_lvt` and `pfet_01v8_lvt` with one gate length for both. The nFET row lies at the bottom and the pFET row above it in an n-well. The gates of both rows are contacted between the rows, where one met1 bus joins them as the input. The fingers alternate source and drain from the left. The sources run out to a met1 bus below the nFET (VSS) and above the pFET (VDD). The drains climb by via1 to one met2 plate over both rows, the output. A p+ strip under VSS taps the nFET's body and an n+ strip over VDD taps the n-well, each on a port of its own.
 
+One nitride cut (NPC) covers both rows of gate contacts. It reaches 0.1 um past every contact, as rule licon.15 asks, and ends 0.09 um from the nFET's gates, the least space that rule npc.4 allows. At a gate length of 0.35 um it therefore reaches 0.01 um past the outer gates.
+
 | Port | Metal | Meaning |
 |---|---|---|
 | IN | met1 | both gates |
@@ -149,5 +151,8 @@ Runs that signoff makes don't get the correction, because signoff writes the kit
 | `signoff run signoff/booster.toml` | DRC, LVS, extraction and the LEF check of every listed cell |
 | `make check-views` | reads each cell's GDS, LEF and SPICE views back, and compares the ports, their order, their metals and the size |
 | `make check-rings` | checks that each lone ring's ports lie on closed tap rings of the right kind with contacts on every side, on nets of their own |
+| `make check-nitride` | checks that NPC encloses every poly contact by 0.1 um and keeps 0.09 um from every gate (rules licon.15, licon.18 and npc.4) |
 
 The lone rings hold no device, and signoff's LVS refuses a schematic without one. Their LVS item stays open in `signoff/pending` with a reason that starts with 'tool:', and `make check-rings` stands in for it. The same generators' rings pass LVS inside `native_diode_05v0`, `dickson_pump` and `inverter_isolated`.
+
+Sign-off's DRC does not see the three rules of `make check-nitride`. The kit's KLayout deck checks the width and spacing of NPC and its space to contacts on diffusion, but not its enclosure of poly contacts outside the core or its space to gates. Magic ignores a drawn NPC when it reads GDS and makes its own around every poly contact. `make` therefore runs `make check-nitride` before sign-off, and the planted fault `short_nitride_cut`, whose NPC ends at the outer gates' edges, shows that the check catches a cut that is too short.
