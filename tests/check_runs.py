@@ -1,7 +1,11 @@
-"""Runs of a per-cell check in tests"""
+"""Helpers of the per-cell check tests"""
 
 import io
 from contextlib import redirect_stdout
+
+import klayout.db as db
+
+from pegpump.tech.sky130 import LAYERS
 
 
 def run(main, build):
@@ -22,3 +26,17 @@ def fails(command, check, main, build, cell, reason):
     assert code == 1
     assert any(line.startswith(f"{command}: {cell.name}: FAIL") for line in lines)
     assert lines[-1].startswith(f"{command}: FAIL")
+
+
+def spoil(build, cell, change):
+    """Change a cell's built GDS in place through change(layout, top)."""
+    path = build / "gds" / f"{cell.name}.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    change(layout, layout.cell(cell.name))
+    layout.write(str(path))
+
+
+def layer(layout, name):
+    """The layout's index of a named layer."""
+    return layout.layer(*LAYERS[name])

@@ -9,12 +9,12 @@ import klayout.db as db
 import pytest
 
 import check_runs
+from check_runs import layer, spoil
 
 from pegpump import catalogue
 from pegpump.cells import Inverter
 from pegpump.checks import nitride_cut
 from pegpump.checks.nitride_cut import check, check_layout, main
-from pegpump.tech.sky130 import LAYERS
 from pegpump.units import um
 
 INVERTER = catalogue.INVERTER
@@ -27,16 +27,6 @@ CONTACT_LEFT = GATE_LEFT + (0.35 - 0.17) / 2
 CONTACT_BOTTOM = 5 + 0.19
 
 
-@pytest.fixture
-def build(views, tmp_path):
-    """A copy of the clean views of every cell, for one test to spoil."""
-    spice, _, _ = views[INVERTER.name]
-    copy = tmp_path / "build"
-    shutil.copytree(spice.parent.parent, copy)
-    print(f"copied the clean views to {copy}")
-    return copy
-
-
 def run(build):
     """Run the whole check on a build folder; returns its exit code and its lines."""
     return check_runs.run(main, build)
@@ -45,20 +35,6 @@ def run(build):
 def fails(build, cell, reason):
     """Check that a cell fails for a reason, both on its own and in the whole check."""
     check_runs.fails("check-nitride", check, main, build, cell, reason)
-
-
-def spoil(build, cell, change):
-    """Change a cell's GDS in place through change(layout, top)."""
-    path = build / "gds" / f"{cell.name}.gds"
-    layout = db.Layout()
-    layout.read(str(path))
-    change(layout, layout.cell(cell.name))
-    layout.write(str(path))
-
-
-def layer(layout, name):
-    """The layout's index of a named layer."""
-    return layout.layer(*LAYERS[name])
 
 
 def move_npc_edge(side, microns):

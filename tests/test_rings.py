@@ -9,11 +9,11 @@ import klayout.db as db
 import pytest
 
 import check_runs
+from check_runs import layer, spoil
 
 from pegpump import builder, catalogue
 from pegpump.checks import lone_rings
 from pegpump.checks.lone_rings import check, main
-from pegpump.tech.sky130 import LAYERS
 
 RING, N_RING, DNW_RING = catalogue.RING, catalogue.N_RING, catalogue.DNW_RING
 
@@ -45,20 +45,6 @@ def run(build):
 def fails(build, cell, reason):
     """Check that a cell fails for a reason, both on its own and in the whole check."""
     check_runs.fails("check-rings", check, main, build, cell, reason)
-
-
-def spoil(build, cell, change):
-    """Change a ring's GDS in place through change(layout, top)."""
-    path = build / "gds" / f"{cell.name}.gds"
-    layout = db.Layout()
-    layout.read(str(path))
-    change(layout, layout.cell(cell.name))
-    layout.write(str(path))
-
-
-def layer(layout, name):
-    """The layout's index of a named layer."""
-    return layout.layer(*LAYERS[name])
 
 
 def box(layout, left, bottom, right, top):

@@ -17,16 +17,6 @@ from pegpump.tech import sky130
 STAGE = catalogue.STAGE
 
 
-@pytest.fixture
-def build(views, tmp_path):
-    """A copy of the clean views of every cell, for one test to spoil."""
-    spice, _, _ = views[STAGE.name]
-    copy = tmp_path / "build"
-    shutil.copytree(spice.parent.parent, copy)
-    print(f"copied the clean views to {copy}")
-    return copy
-
-
 def run(build):
     """Run the whole check on a build folder; returns its exit code and its lines."""
     return check_runs.run(main, build)

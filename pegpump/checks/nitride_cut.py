@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import catalogue
-from ..tech.sky130 import LAYERS, THIN
+from ..tech.sky130 import THIN
 from .guard_ring import read, shapes
 from .view_readback import check_each
 
